@@ -1,0 +1,60 @@
+# ==============================================================================
+# Makefile  build and bench targets of laddertrip
+# ==============================================================================
+
+SHELL     := /bin/bash
+BUILD     := build
+JOBS      := 2
+VERILATOR := verilator
+NGSPICE   := ngspice
+
+RTL       := rtl/lt_ctrl.sv
+
+.PHONY: ctrl_tb cosim cosim_check
+
+# ------------------------------------------------------------------------------
+# Controller testbench
+# ------------------------------------------------------------------------------
+
+CTRL_TB_DIR := $(BUILD)/ctrl_tb
+CTRL_TB_SRC := tests/ctrl/ctrl_tb.sv
+
+# The bench prints one "failures = N" line. A build or run that does not end
+# with that line exits non-zero, so it can never read as a pass.
+ctrl_tb:
+	@rm -rf $(CTRL_TB_DIR)
+	@mkdir -p $(CTRL_TB_DIR)
+	@$(VERILATOR) --binary --timing -j $(JOBS) --timescale 1ns/1ps \
+	    --Mdir $(CTRL_TB_DIR) --top-module ctrl_tb -o ctrl_tb \
+	    $(RTL) $(CTRL_TB_SRC) > $(CTRL_TB_DIR)/build.log 2>&1 \
+	  || { cat $(CTRL_TB_DIR)/build.log; echo "ctrl_tb: build failed" >&2; exit 1; }
+	@$(CTRL_TB_DIR)/ctrl_tb +verilator+quiet > $(CTRL_TB_DIR)/run.log 2>&1; \
+	  status=$$?; grep -v 'Verilog \$$finish$$' $(CTRL_TB_DIR)/run.log; \
+	  if [ $$status -ne 0 ]; then echo "ctrl_tb: run failed ($$status)" >&2; exit 1; fi; \
+	  if [ "$$(grep -cE '^failures = [0-9]+$$' $(CTRL_TB_DIR)/run.log)" != 1 ]; then \
+	    echo "ctrl_tb: no single failures line" >&2; exit 1; fi
+
+# ------------------------------------------------------------------------------
+# Controller library for d_cosim
+# ------------------------------------------------------------------------------
+
+COSIM_DIR     := $(BUILD)/cosim
+COSIM_WRAPPER := benches/cosim/lt_ctrl_cosim.v
+COSIM_LIB     := $(COSIM_DIR)/lt_ctrl_cosim.so
+
+# vlnggen names the library after the first .v argument and writes it to the
+# working directory. It exits 0 even when Verilator fails, so the library's
+# presence is the test.
+cosim:
+	@rm -rf $(COSIM_DIR)
+	@mkdir -p $(COSIM_DIR)
+	@cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module lt_ctrl_cosim -j $(JOBS) \
+	    $(abspath $(COSIM_WRAPPER)) $(abspath $(RTL)) > build.log 2>&1 < /dev/null; true
+	@test -f $(COSIM_LIB) \
+	  || { cat $(COSIM_DIR)/build.log; echo "cosim: $(COSIM_LIB) not built" >&2; exit 1; }
+	@echo "cosim: built $(COSIM_LIB)"
+
+cosim_check: cosim
+	@$(NGSPICE) -b benches/cosim_check.sp > $(COSIM_DIR)/cosim_check.log 2>&1 \
+	  || { cat $(COSIM_DIR)/cosim_check.log; echo "cosim_check: ngspice failed" >&2; exit 1; }
+	@grep -E '^cosim_(result|done_us) = ' $(COSIM_DIR)/cosim_check.log

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# dnl_post.py  DNL, INL and least step of the dnl bench
+# ==============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from laddertrip.linearity import CODES, SweepError, linearity, read_sweep, trip_point
+
+
+def fail(message):
+    print(f"dnl_post: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="DNL and INL from dnl_00.txt to dnl_63.txt")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder, default $SIGNOFF_DIR")
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
+                        help="supply in V, default $SIGNOFF_VDD")
+    arguments = parser.parse_args()
+    if arguments.folder is None:
+        fail("no run folder: give DIR or set SIGNOFF_DIR")
+    if arguments.vdd is None or not arguments.vdd > 0:
+        fail("no supply: give --vdd or set SIGNOFF_VDD")
+
+    # sweep files
+    folder = Path(arguments.folder)
+    if not folder.is_dir():
+        fail(f"{folder}: no such folder")
+    paths = [folder / f"dnl_{code:02d}.txt" for code in range(CODES)]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        fail(f"{folder}: missing {', '.join(missing)}")
+
+    # rising trip points
+    rising = []
+    for code, path in enumerate(paths):
+        try:
+            sense, trip = read_sweep(path)
+            rising.append(trip_point(sense, trip, arguments.vdd / 2, "rising"))
+        except SweepError as error:
+            fail(f"code {code}: {error}")
+
+    try:
+        result = linearity(rising)
+    except SweepError as error:
+        fail(str(error))
+
+    # figures
+    print(f"dnl_max_lsb = {result.dnl_max:.4f}")
+    print(f"dnl_min_lsb = {result.dnl_min:.4f}")
+    print(f"inl_max_lsb = {result.inl_max:.4f}")
+    print(f"inl_min_lsb = {result.inl_min:.4f}")
+    print(f"step_min_lsb = {result.step_min:.4f}")
+
+    print(f"code 0 trips at {rising[0] * 1e3:.3f} mV and code 63 at {rising[-1] * 1e3:.3f} mV, "
+          f"fitted LSB {result.lsb_fit * 1e3:.4f} mV (gain {result.gain:.4f})", file=sys.stderr)
+    print(f"DNL max at code {result.dnl_max_code}, min at code {result.dnl_min_code}; "
+          f"INL max at code {result.inl_max_code}, min at code {result.inl_min_code}; "
+          f"least step at code {result.step_min_code}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
