@@ -10,7 +10,26 @@ NGSPICE   := ngspice
 
 RTL       := rtl/lt_ctrl.sv
 
-.PHONY: ctrl_tb cosim cosim_check
+.PHONY: build test search ctrl_tb cosim cosim_check
+
+# ------------------------------------------------------------------------------
+# Build, tests and the main job
+# ------------------------------------------------------------------------------
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+build: cosim
+
+# pytest first, then the whole of sign-off on every configuration. The open
+# items in signoff/pending are printed before the verdicts.
+test: build
+	python3 -m pytest -q
+	@echo "--- signoff/pending"; cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Whole-circuit search at the typical corner for SENSE at 250 mV
+search: build
+	signoff sim signoff/laddertrip.toml search --corner tt --at vsense=0.25
 
 # ------------------------------------------------------------------------------
 # Controller testbench

@@ -51,7 +51,7 @@ xrg IREF VG VSS sky130_fd_pr__res_high_po w=1.41 l=2
 * diode above it adds the margin that puts the rails above pinch-off.
 
 xpu  p   VG  VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xpq  VCN VCN p   VSS sky130_fd_pr__nfet_01v8_lvt w={wq} l={lq} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpq  VCN VCN p   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpp  VCN VTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=7.58 ps=7.58
 
 * ------------------------------------------------------------------------------
@@ -65,6 +65,6 @@ xpp  VCN VTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=7.58 p
 xn1  VTAIL VG VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xd1  VTAIL VTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2  VBP VG VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xd2  VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wb} l={lb} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2  VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends lt_bias

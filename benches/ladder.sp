@@ -1,0 +1,117 @@
+ladder bench: leg saturation margin and rail split of the core
+* ==============================================================================
+* ladder.sp  leg drain margin over pinch-off at codes 1, 32, 63
+* ==============================================================================
+
+.include ../cells/lt_bias.spice
+.include ../cells/lt_ladder.spice
+.include ../cells/lt_cascode.spice
+.include ../cells/lt_mirror.spice
+.include ../cells/lt_rth.spice
+.include include/iref.sp
+.include include/pins.sp
+
+.param vdd=1.8
+
+vdd   vdd 0 {vdd}
+xiref vdd iref bench_iref
+
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
+ed0 e0 0 b0 0 {vdd}
+ed1 e1 0 b1 0 {vdd}
+ed2 e2 0 b2 0 {vdd}
+ed3 e3 0 b3 0 {vdd}
+ed4 e4 0 b4 0 {vdd}
+ed5 e5 0 b5 0 {vdd}
+xd0 e0 d0 vdd bench_drive
+xd1 e1 d1 vdd bench_drive
+xd2 e2 d2 vdd bench_drive
+xd3 e3 d3 vdd bench_drive
+xd4 e4 d4 vdd bench_drive
+xd5 e5 d5 vdd bench_drive
+
+xbias vdd 0 iref vg vcn vbp vtail             lt_bias
+xlad  vdd 0 vg d0 d1 d2 d3 d4 d5 io1 io2      lt_ladder
+xcas  0 vcn io1 io2 x1 x2                     lt_cascode
+xmir  vdd vbp x1 x2 vth                       lt_mirror
+xrth  vth 0                                   lt_rth
+
+* comparator input load on the threshold node
+cvth vth 0 50f
+
+* ------------------------------------------------------------------------------
+* Margins at codes 1, 32 and 63
+* ------------------------------------------------------------------------------
+* A leg's margin is its V_DS less the model's saturation voltage. The rail
+* cascode and mirror margins are taken the same way at the same codes.
+
+.control
+set num_threads=1
+let margin = 9
+let split = 0
+let casc = 9
+let code = 1
+let pass = 0
+while pass < 3
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit4 = floor(code/16) - 2*floor(code/32)
+  let bit5 = floor(code/32)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
+  alter vb3 dc = $&bit3
+  alter vb4 dc = $&bit4
+  alter vb5 dc = $&bit5
+  op
+  let m5 = v(xlad.l5) - @m.xlad.xl5.msky130_fd_pr__nfet_01v8[vdsat]
+  let m4 = v(xlad.l4) - v(xlad.n2) - @m.xlad.xl4.msky130_fd_pr__nfet_01v8[vdsat]
+  let m3 = v(xlad.l3) - v(xlad.n3) - @m.xlad.xl3.msky130_fd_pr__nfet_01v8[vdsat]
+  let m2 = v(xlad.l2) - v(xlad.n4) - @m.xlad.xl2.msky130_fd_pr__nfet_01v8[vdsat]
+  let m1 = v(xlad.l1) - v(xlad.n5) - @m.xlad.xl1.msky130_fd_pr__nfet_01v8[vdsat]
+  let m0 = v(xlad.l0) - v(xlad.n6) - @m.xlad.xl0.msky130_fd_pr__nfet_01v8[vdsat]
+  let mt = v(io2) - v(xlad.n6) - @m.xlad.xt.msky130_fd_pr__nfet_01v8[vdsat]
+  let legs = vector(7)
+  let legs[0] = m5
+  let legs[1] = m4
+  let legs[2] = m3
+  let legs[3] = m2
+  let legs[4] = m1
+  let legs[5] = m0
+  let legs[6] = mt
+  let least = vecmin(legs)
+  echo "code $&code: leg margin $&least V, rails $&v(io1) $&v(io2) V, x1 $&v(x1) V, vth $&v(vth) V"
+  if least < margin
+    let margin = least
+  end
+  if abs(v(io1) - v(io2)) > split
+    let split = abs(v(io1) - v(io2))
+  end
+  let c1 = v(x1) - v(io1) - @m.xcas.xc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let c2 = v(x2) - v(io2) - @m.xcas.xc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  if c1 < casc
+    let casc = c1
+  end
+  if c2 < casc
+    let casc = c2
+  end
+  destroy op1
+  let pass = pass + 1
+  if pass = 1
+    let code = 32
+  else
+    let code = 63
+  end
+end
+echo "leg_margin_min_v = $&margin"
+echo "rail_split_max_v = $&split"
+echo "cascode_margin_min_v = $&casc"
+.endc
+.end

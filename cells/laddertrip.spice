@@ -1,0 +1,45 @@
+* ==============================================================================
+* laddertrip.spice  top level of the trip comparator
+* ==============================================================================
+
+.include lt_bias.spice
+.include lt_ladder.spice
+.include lt_cascode.spice
+.include lt_mirror.spice
+.include lt_rth.spice
+.include lt_comp.spice
+.include lt_tmux.spice
+
+.subckt laddertrip VDD VSS IREF SENSE D0 D1 D2 D3 D4 D5 HYST_DIS ATB_EN ATB TRIP
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+
+xbias VDD VSS IREF VG VCN VBP VTAIL                 lt_bias
+xlad  VDD VSS VG D0 D1 D2 D3 D4 D5 IO1 IO2          lt_ladder
+xcas  VSS VCN IO1 IO2 X1 X2                         lt_cascode
+xmir  VDD VBP X1 X2 VTH                             lt_mirror
+xrth  VTH VSS                                       lt_rth
+xcmp  VDD VSS SENSE VTH VTAIL HYST_DIS TRIP         lt_comp
+xmux  VDD VSS VTH ATB ATB_EN                        lt_tmux
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* Lengths from a floorplan sketch with the core in the middle, at about
+* 0.1 fF/um for metal 1 and 2 over field.
+
+cw_vg    VG    VSS 60f
+cw_vcn   VCN   VSS 20f
+cw_vbp   VBP   VSS 20f
+cw_vtail VTAIL VSS 30f
+cw_io1   IO1   VSS 30f
+cw_io2   IO2   VSS 30f
+cw_x1    X1    VSS 20f
+cw_x2    X2    VSS 20f
+cw_vth   VTH   VSS 40f
+cw_sense SENSE VSS 20f
+cw_trip  TRIP  VSS 20f
+
+.ends laddertrip
