@@ -16,8 +16,11 @@ dnl bench: rising trip point of every code, whole analog circuit
 vdd   vdd 0 {vdd}
 xiref vdd iref bench_iref
 
-vsense sin 0 0
-rsense sin sense 10k
+* SENSE is recorded at the source, ahead of the 10 kOhm, so that comparator
+* kickback on the pin does not fold the sweep back on itself.
+vbase  base  0     0
+vramp  sense base  pwl(0 -20m 1u -20m 11u 20m)
+rsense sense pin   10k
 
 vb0 b0 0 0
 vb1 b1 0 0
@@ -41,14 +44,17 @@ xhy 0 hyst vdd bench_drive
 xab 0 atben vdd bench_drive
 ratb atb 0 10Meg
 
-xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip laddertrip
+xdut vdd 0 iref pin d0 d1 d2 d3 d4 d5 hyst atben atb trip laddertrip
 xload trip vdd bench_load
 
 * ------------------------------------------------------------------------------
-* Sweep each code upward through its rising trip point
+* Ramp each code upward through its rising trip point
 * ------------------------------------------------------------------------------
-* Each sweep starts 20 mV under the ideal threshold, below the falling trip
-* point, so its first operating point is the low state of the latch.
+* Each ramp starts from an operating point 20 mV under the ideal threshold,
+* below the falling trip point, so the latch starts low. A DC sweep would not
+* do: in the kit's compatibility mode every point restarts from gmin stepping
+* and forgets the latch state. At 4 mV/us the comparator delay moves every
+* trip point by about the same 0.4 mV, which DNL does not see.
 
 .control
 set num_threads=1
@@ -68,15 +74,17 @@ while code < 64
   alter vb3 dc = $&bit3
   alter vb4 dc = $&bit4
   alter vb5 dc = $&bit5
-  let start = code*0.0078125 - 0.020
-  let stop  = code*0.0078125 + 0.025
-  dc vsense $&start $&stop 0.1m
+  let base = code*0.0078125
+  alter vbase dc = $&base
+  save sense trip
+  tran 20n 11u 1u 50n
+  set name = "$&code"
   if code < 10
-    wrdata dnl_0$&code.txt v(sense) v(trip)
+    wrdata dnl_0{$name}.txt v(sense) v(trip)
   else
-    wrdata dnl_$&code.txt v(sense) v(trip)
+    wrdata dnl_{$name}.txt v(sense) v(trip)
   end
-  destroy dc1
+  destroy tran1
   let code = code + 1
 end
 .endc

@@ -39,12 +39,15 @@ vhys   hys_in  0 {vdd*search}
 xhy    hys_in hyst vdd bench_drive
 .param search=1
 
-bci0 ci0 0 v = {(1-search)*vdd} * (floor(cin(time)/1) - 2*floor(cin(time)/2))
-bci1 ci1 0 v = {(1-search)*vdd} * (floor(cin(time)/2) - 2*floor(cin(time)/4))
-bci2 ci2 0 v = {(1-search)*vdd} * (floor(cin(time)/4) - 2*floor(cin(time)/8))
-bci3 ci3 0 v = {(1-search)*vdd} * (floor(cin(time)/8) - 2*floor(cin(time)/16))
-bci4 ci4 0 v = {(1-search)*vdd} * (floor(cin(time)/16) - 2*floor(cin(time)/32))
-bci5 ci5 0 v = {(1-search)*vdd} * (floor(cin(time)/32) - 2*floor(cin(time)/64))
+* code_in starts at 0 for 1 us in every run. d_cosim keeps the controller's
+* outputs from the previous run after a reset and only sends changes, so a
+* bit that stayed 1 would otherwise stay 0 on its fresh node.
+bci0 ci0 0 v = {(1-search)*vdd} * (time > 1u) * (floor(cin(time)/1) - 2*floor(cin(time)/2))
+bci1 ci1 0 v = {(1-search)*vdd} * (time > 1u) * (floor(cin(time)/2) - 2*floor(cin(time)/4))
+bci2 ci2 0 v = {(1-search)*vdd} * (time > 1u) * (floor(cin(time)/4) - 2*floor(cin(time)/8))
+bci3 ci3 0 v = {(1-search)*vdd} * (time > 1u) * (floor(cin(time)/8) - 2*floor(cin(time)/16))
+bci4 ci4 0 v = {(1-search)*vdd} * (time > 1u) * (floor(cin(time)/16) - 2*floor(cin(time)/32))
+bci5 ci5 0 v = {(1-search)*vdd} * (time > 1u) * (floor(cin(time)/32) - 2*floor(cin(time)/64))
 .func cin(t) {max(0, base - max(0, floor((t - 10u)/3u)))}
 
 xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip laddertrip

@@ -24,12 +24,15 @@ vrst    rst_n   0 pwl(0 0 1.2u 0 1.203u {vdd})
 vtest   test_en 0 0
 vstart  start   0 0
 vatbreq atb_req 0 0
-vci0 ci0 0 {(floor(code/1)  - 2*floor(code/2))  * vdd}
-vci1 ci1 0 {(floor(code/2)  - 2*floor(code/4))  * vdd}
-vci2 ci2 0 {(floor(code/4)  - 2*floor(code/8))  * vdd}
-vci3 ci3 0 {(floor(code/8)  - 2*floor(code/16)) * vdd}
-vci4 ci4 0 {(floor(code/16) - 2*floor(code/32)) * vdd}
-vci5 ci5 0 {(floor(code/32) - 2*floor(code/64)) * vdd}
+* code_in starts at 0 for 1 us in every run. d_cosim keeps the controller's
+* outputs from the previous run after a reset and only sends changes, so a
+* bit that stayed 1 would otherwise stay 0 on its fresh node.
+vci0 ci0 0 pwl(0 0 1u 0 1.003u {(floor(code/1)  - 2*floor(code/2))  * vdd})
+vci1 ci1 0 pwl(0 0 1u 0 1.003u {(floor(code/2)  - 2*floor(code/4))  * vdd})
+vci2 ci2 0 pwl(0 0 1u 0 1.003u {(floor(code/4)  - 2*floor(code/8))  * vdd})
+vci3 ci3 0 pwl(0 0 1u 0 1.003u {(floor(code/8)  - 2*floor(code/16)) * vdd})
+vci4 ci4 0 pwl(0 0 1u 0 1.003u {(floor(code/16) - 2*floor(code/32)) * vdd})
+vci5 ci5 0 pwl(0 0 1u 0 1.003u {(floor(code/32) - 2*floor(code/64)) * vdd})
 
 * SENSE ramps 30 mV either side of the ideal threshold at 2 mV/us, so the
 * comparator delay moves a trip point by about 0.2 mV

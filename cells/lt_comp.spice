@@ -1,3 +1,79 @@
-* stub
+* ==============================================================================
+* lt_comp.spice  continuous-time comparator with switchable hysteresis
+* ==============================================================================
+
 .subckt lt_comp VDD VSS INP INN VTAIL HYST_DIS OUT
+
+* ------------------------------------------------------------------------------
+* Input stage
+* ------------------------------------------------------------------------------
+* Tail 3x the VTAIL reference (about 10 uA). The pair is lvt with its well at
+* VDD, four 16/1.5 fingers a side: 96 um2 a side puts the pair near 1.6 mV of
+* offset sigma, and the wide short shape keeps it near weak inversion, where
+* gm/I is highest although the body effect adds about 0.3 V to V_SG.
+
+xt   tail    VTAIL    VDD  VDD sky130_fd_pr__pfet_01v8     w=12     l=2      ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpa0 xa      INP      tail VDD sky130_fd_pr__pfet_01v8_lvt w=16     l=1.5    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpa1 xa      INP      tail VDD sky130_fd_pr__pfet_01v8_lvt w=16     l=1.5    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpa2 xa      INP      tail VDD sky130_fd_pr__pfet_01v8_lvt w=16     l=1.5    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpa3 xa      INP      tail VDD sky130_fd_pr__pfet_01v8_lvt w=16     l=1.5    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb0 xb      INN      tail VDD sky130_fd_pr__pfet_01v8_lvt w=16     l=1.5    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb1 xb      INN      tail VDD sky130_fd_pr__pfet_01v8_lvt w=16     l=1.5    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb2 xb      INN      tail VDD sky130_fd_pr__pfet_01v8_lvt w=16     l=1.5    ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb3 xb      INN      tail VDD sky130_fd_pr__pfet_01v8_lvt w=16     l=1.5    ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ------------------------------------------------------------------------------
+* Folded load
+* ------------------------------------------------------------------------------
+* The pair drains xa and xb are the sources of the cascodes, held near 0.2 V,
+* so the pair keeps its V_SD at a 0 V threshold at ff_hot. Each side folds a
+* small current (about 1.3 uA) down through its cascode into the load, whose
+* gates ya and yb are the high-impedance nodes. The fold current is kept small
+* because its mismatch goes straight to the input.
+
+xfa  ya      VTAIL    VDD  VDD sky130_fd_pr__pfet_01v8     w=1.5    l=2      ad=0.435 as=0.435 pd=3.58 ps=3.58
+xfb  yb      VTAIL    VDD  VDD sky130_fd_pr__pfet_01v8     w=1.5    l=2      ad=0.435 as=0.435 pd=3.58 ps=3.58
+xca  ya      vc       xa   VSS sky130_fd_pr__nfet_01v8     w=5      l=1      ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcb  yb      vc       xb   VSS sky130_fd_pr__nfet_01v8     w=5      l=1      ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Diodes through the cascodes, plus the cross-coupled pair at 1.085 times
+* their width, which sets about 10 mV of hysteresis. The load runs at a high
+* overdrive (W/L = 1/3), which lowers its gm against the pair and so its share
+* of the offset, and its small gates keep ya and yb fast.
+
+xda  xa      ya       VSS  VSS sky130_fd_pr__nfet_01v8     w=1      l=3      ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdb  xb      yb       VSS  VSS sky130_fd_pr__nfet_01v8     w=1      l=3      ad=0.29 as=0.29 pd=2.58 ps=2.58
+xxa  xa      yb       sa   VSS sky130_fd_pr__nfet_01v8     w=1.085  l=3      ad=0.315 as=0.315 pd=2.75 ps=2.75
+xxb  xb      ya       sb   VSS sky130_fd_pr__nfet_01v8     w=1.085  l=3      ad=0.315 as=0.315 pd=2.75 ps=2.75
+
+* hysteresis switches, opened by HYST_DIS
+
+xsa  sa      hyst_en  VSS  VSS sky130_fd_pr__nfet_01v8     w=4      l=0.5    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb  sb      hyst_en  VSS  VSS sky130_fd_pr__nfet_01v8     w=4      l=0.5    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhp  hyst_en HYST_DIS VDD  VDD sky130_fd_pr__pfet_01v8     w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhn  hyst_en HYST_DIS VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5    l=0.15   ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Cascode bias. A diode at the cascodes' current density on top of a long
+* triode device puts the cascode sources near 0.2 V over corners.
+
+xvp  vc      VTAIL    VDD  VDD sky130_fd_pr__pfet_01v8     w=1      l=2      ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvd  vc      vc       vt   VSS sky130_fd_pr__nfet_01v8     w=2.5    l=1      ad=0.725 as=0.725 pd=5.58 ps=5.58
+xvt  vt      vc       VSS  VSS sky130_fd_pr__nfet_01v8     w=1      l=8      ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Second stage and output
+* ------------------------------------------------------------------------------
+* ya and yb drive a quarter-scale copy of the diodes into a PMOS mirror, so the
+* stage current tracks the load (about 1 uA at balance, 3 uA when latched).
+
+xma  za      ya       VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5    l=6      ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb  z       yb       VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5    l=6      ad=0.145 as=0.145 pd=1.58 ps=1.58
+xla  za      za       VDD  VDD sky130_fd_pr__pfet_01v8     w=2      l=2      ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb  z       za       VDD  VDD sky130_fd_pr__pfet_01v8     w=2      l=2      ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output inverter
+
+xop  OUT     z        VDD  VDD sky130_fd_pr__pfet_01v8     w=2      l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon  OUT     z        VSS  VSS sky130_fd_pr__nfet_01v8     w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ends lt_comp

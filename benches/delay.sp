@@ -1,0 +1,117 @@
+delay  lt_comp delay at 10 mV overdrive
+* ==============================================================================
+* delay.sp  lt_comp step response from its own trip points
+* ==============================================================================
+
+.include include/iref.sp
+.include ../cells/lt_bias.spice
+.include ../cells/lt_rth.spice
+.include ../cells/lt_comp.spice
+
+.param vth=0.25
+.param ramp=400u on=1 r1=0 r2=0 f1=0 f2=0
+.csparam vth_c={vth}
+.csparam vdd_c={vdd}
+
+* ------------------------------------------------------------------------------
+* Bias and threshold
+* ------------------------------------------------------------------------------
+* The threshold node is an lt_rth driven by a current copied from vth across a
+* second lt_rth, so INN sits at vth at every res corner and sees the real
+* 62.5 kOhm and 0.5 pF.
+
+vdd    vdd   0     {vdd}
+xiref  vdd   iref  bench_iref
+xbias  vdd   0     iref vg vcn vbp vtail lt_bias
+
+vthr   thr   0     {vth}
+vthm   thr   thm   0
+xrthr  thm   0     lt_rth
+fth    0     inn   vthm 1
+xrth   inn   0     lt_rth
+
+* ------------------------------------------------------------------------------
+* Comparator
+* ------------------------------------------------------------------------------
+* The trip points come from a slow ramp as in the comp bench (a DC sweep loses
+* the latch state under hsa mode). The ramp is then switched off and the steps
+* of 2 ns are placed, the rising one at 1 us and the falling one at 5 us. The
+* level between them lies above the falling trip point.
+
+vstep  sense ramp  pwl(0 {r1} 1u {r1} 1.002u {r2} 3u {r2} 3.002u {f1} 5u {f1} 5.002u {f2})
+vramp  ramp  0     pwl(0 {on*(vth-0.02)} {ramp} {on*(vth+0.02)} {2*ramp} {on*(vth-0.02)})
+rsense sense inp   10k
+
+vhd    hdin  0     0
+xhd    hdin  0 0 vdd vdd hyst sky130_fd_sc_hd__buf_2
+
+xdut   vdd 0 inp inn vtail hyst out lt_comp
+xload  out 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+let half = vdd_c/2
+save v(out) v(inn) v(inp) v(sense)
+set ok = 1
+
+* trip points from the slow ramp
+tran 200n 800u
+let up = 1e9
+let dn = 1e9
+meas tran up find v(inp) when v(out)=$&half rise=1
+meas tran dn find v(inp) when v(out)=$&half fall=1
+set up_val = $&up
+set dn_val = $&dn
+if abs($up_val - vth_c) > 0.02
+  set ok = 0
+end
+if abs($dn_val - vth_c) > 0.02
+  set ok = 0
+end
+
+* steps around each edge's own trip point, timed at the source pin
+let r1 = $up_val - 0.1
+let r2 = $up_val + 0.01
+let f1 = $dn_val + 0.1
+let f2 = $dn_val - 0.01
+let rmid = (r1 + r2)/2
+let fmid = (f1 + f2)/2
+set rmid_val = $&rmid
+set fmid_val = $&fmid
+alterparam on=0
+alterparam r1=$&r1
+alterparam r2=$&r2
+alterparam f1=$&f1
+alterparam f2=$&f2
+reset
+tran 1n 7u
+
+* INN disturbance over the run, the input steps' own coupling through the pair
+* included
+let inn0 = v(inn)[0]
+let kick = vecmax(abs(v(inn) - inn0))
+
+* A failed meas keeps the -1 placed before it.
+let rise_t = -1
+let fall_t = -1
+meas tran rise_t trig v(sense) val=$rmid_val rise=1 targ v(out) val=$&half rise=1
+meas tran fall_t trig v(sense) val=$fmid_val fall=1 targ v(out) val=$&half fall=1
+if rise_t <= 0
+  set ok = 0
+end
+if fall_t <= 0
+  set ok = 0
+end
+
+if $ok = 1
+  let rise_ns = 1e9*rise_t
+  let fall_ns = 1e9*fall_t
+  let kick_mv = 1e3*kick
+  echo "rise_ns = $&rise_ns"
+  echo "fall_ns = $&fall_ns"
+  echo "kick_mv = $&kick_mv"
+else
+  echo "error: a trip point or an edge was not found"
+end
+.endc
+.end
