@@ -19,7 +19,8 @@ xiref vdd iref bench_iref
 * SENSE is recorded at the source, ahead of the 10 kOhm, so that comparator
 * kickback on the pin does not fold the sweep back on itself.
 vbase  base  0     0
-vramp  sense base  pwl(0 -20m 1u -20m 11u 20m)
+vwin   win   0     20m
+bramp  sense base  v = -v(win) + 5k*max(0, time - 1u)
 rsense sense pin   10k
 
 vb0 b0 0 0
@@ -50,11 +51,12 @@ xload trip vdd bench_load
 * ------------------------------------------------------------------------------
 * Ramp each code upward through its rising trip point
 * ------------------------------------------------------------------------------
-* Each ramp starts from an operating point 20 mV under the ideal threshold,
-* below the falling trip point, so the latch starts low. A DC sweep would not
-* do: in the kit's compatibility mode every point restarts from gmin stepping
-* and forgets the latch state. At 4 mV/us the comparator delay moves every
-* trip point by about the same 0.4 mV, which DNL does not see.
+* Each ramp starts from an operating point 25 mV plus 6 % under the ideal
+* threshold, below the falling trip point even with the mirror's ratio
+* mismatch, so the latch starts low, and ends as far above. A DC sweep would
+* not do: in the kit's compatibility mode every point restarts from gmin
+* stepping and forgets the latch state. At 5 mV/us the comparator delay moves
+* every trip point by about the same 0.5 mV, which DNL does not see.
 
 .control
 set num_threads=1
@@ -75,9 +77,12 @@ while code < 64
   alter vb4 dc = $&bit4
   alter vb5 dc = $&bit5
   let base = code*0.0078125
+  let window = 0.025 + 0.06*base
+  let tstop = 1u + 2*window/5k
   alter vbase dc = $&base
+  alter vwin dc = $&window
   save sense trip
-  tran 20n 11u 1u 50n
+  tran 20n $&tstop 1u 50n
   set name = "$&code"
   if code < 10
     wrdata dnl_0{$name}.txt v(sense) v(trip)
