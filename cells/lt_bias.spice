@@ -39,16 +39,17 @@ xa0 R VDD l0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.
 xrc1 IREF VCN R VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xrc2 IREF VCN R VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* Short poly link from the pin to the gate line. The 40 pF of ladder gates on
-* VG stays the dominant pole of the replica loop.
+* Short poly link from the pin to the gate line. The gates of both ladders on
+* VG stay the dominant pole of the replica loop.
 xrg IREF VG VSS sky130_fd_pr__res_high_po w=1.41 l=2
 
 * ------------------------------------------------------------------------------
 * Rail bias VCN from a pinch-off replica
 * ------------------------------------------------------------------------------
-* A unit at VG carrying 3/4 of its saturated current sits in triode near half
-* its pinch-off voltage, which tracks the ladder over corners. The small lvt
-* diode above it adds the margin that puts the rails above pinch-off.
+* A unit at VG fed 3/4 of a unit copy's current sits in triode a few UT above
+* VSS, as the ladder's own lower nodes do over corners. The small lvt diode
+* above it sets VCN near 0.84 V at every corner, which puts the rails at 0.24
+* to 0.44 V, at least 0.14 V above the legs' saturation voltage.
 
 xpu  p   VG  VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xpq  VCN VCN p   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,10 +58,10 @@ xpp  VCN VTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=7.58 p
 * ------------------------------------------------------------------------------
 * PMOS references
 * ------------------------------------------------------------------------------
-* Unit copies at VG sink 4 uA each (saturated drain). VTAIL is the gate of a
-* pfet_01v8 4/2 diode at 4 uA; a 1/2 device there gives 1 uA. VBP is a small
-* lvt diode, one fifth of the mirror device, so the mirror keeps about 0.15 V
-* of source-drain voltage.
+* Unit copies at VG sink about 3.4 uA each at tt (saturated drain). VTAIL is
+* the gate of a pfet_01v8 4/2 diode on one copy, so a W/2 device at VTAIL gives
+* W/4 of that current. VBP is a small lvt diode on half a copy, so the mirror
+* devices keep 0.15 V or more of source-drain voltage.
 
 xn1  VTAIL VG VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xd1  VTAIL VTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

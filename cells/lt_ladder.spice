@@ -5,13 +5,16 @@
 .subckt lt_ladder VDD VSS VG D0 D1 D2 D3 D4 D5 IO1 IO2
 
 * ------------------------------------------------------------------------------
-* Ladder units, nfet_01v8 W/L 10/15
+* Ladder units, nfet_01v8 at L 10
 * ------------------------------------------------------------------------------
-* W/L 10/15 keeps pinch-off near 0.22 V at ff_hot with res low (4.7 uA a unit),
-* so every leg stays saturated on a 0.4 V rail. L 15 for output resistance and
-* matching (sigma Vt about 0.4 mV). Node 1 is VSS.
+* W/L 16 holds every unit in weak inversion at all corners, so pinch-off stays
+* near 0.1 V under rails of 0.24 V or more, and 1600 um2 a unit gives a sigma
+* Vt of 0.08 mV. The kit's models split the current unequally at each node in
+* weak inversion, with nearly the same error at every corner. The legs and the
+* termination are narrowed from the LSB end to null it at tt, while the series
+* elements stay two 160/10 units. Node 1 is VSS.
 
-* legs, MSB at n1
+* legs, MSB on VSS
 xl5  l5  VG VSS VSS sky130_fd_pr__nfet_01v8 w=168 l=10 ad=48.7 as=48.7 pd=336.6 ps=336.6
 xl4  l4  VG n2  VSS sky130_fd_pr__nfet_01v8 w=162 l=10 ad=47.0 as=47.0 pd=324.6 ps=324.6
 xl3  l3  VG n3  VSS sky130_fd_pr__nfet_01v8 w=145 l=10 ad=42.0 as=42.0 pd=290.6 ps=290.6
@@ -42,7 +45,7 @@ xt   IO2 VG n6  VSS sky130_fd_pr__nfet_01v8 w=53 l=10 ad=15.4 as=15.4 pd=106.6 p
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-* W/L 2/0.5 drops under 20 mV at the MSB's 4.7 uA; L 0.5 keeps the off leakage
+* W/L 2/0.5 drops under 20 mV at the MSB's 4.7 uA. L 0.5 keeps the off leakage
 * of the idle switch far below 0.03 LSB at ff_hot.
 
 xa5 IO1 g5 l5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -7,8 +7,10 @@
 * ------------------------------------------------------------------------------
 * Input side, X1
 * ------------------------------------------------------------------------------
-* Four lvt 5/4 fingers a side: about 0.17 V overdrive at 8 uA and ss_cold,
-* 1.1 pF on the gate line, and a ratio sigma near 1%.
+* Four lvt 5/4 fingers a side: about 0.17 V overdrive at 8 uA and ss_cold and
+* about 1.3 pF on the gate line, which settles a search step from code 0. The
+* small area leaves a gain sigma near 1.2 % (40 samples at ss_cold), which the
+* endpoint fit removes from INL.
 
 xm1a a1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xm1b a1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
