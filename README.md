@@ -1,0 +1,118 @@
+# laddertrip
+
+laddertrip is a programmable trip comparator for the 1.8 V domain of a SKY130
+power-management chip. A 6-bit code sets a threshold of code x 7.8125 mV, from
+0 to 492 mV, and TRIP goes high when SENSE rises above it. The threshold comes
+from MOS-only binary current division: a grounded-source ladder of nfet_01v8
+units divides an 8 uA reference, a wide-swing PMOS mirror copies the selected
+sum into a 62.5 kOhm threshold resistor, and a PMOS-input comparator with
+switchable hysteresis compares SENSE against it. A SystemVerilog controller
+passes the code through in normal mode and finds the trip code by a six-step
+search in test mode.
+
+## 1. Block diagram
+
+```
+           IREF                 CODE[5:0] (from lt_ctrl)
+            |                        |
+      +-----v-----+  VG   +----------v----------+ I_o1 +------------+ I_o1 +-----------+
+      |  lt_bias  |------>|      lt_ladder      |----->| lt_cascode |----->| lt_mirror |
+      | replica,  |  VCN  | 17 units, steering, | I_o2 |  pair      | I_o2 | wide-swing|
+      | cascode   |------------------------------------>            |--> dummy input   |
+      | biases    |  VBP  | keep-alive leg      |      +------------+      +-----+-----+
+      |           |---------------------------------------------------------->  | copy
+      |           | VTAIL                                                        v
+      |           |---------------+            SENSE ----+              VTH +----------+
+      +-----------+               |                      |   +--------------| lt_rth   |
+                                  v                      v   v              | 62.5 kOhm|
+                            +----------------------------------+            +----------+
+       HYST_DIS ----------->|            lt_comp               |----> TRIP      |
+                            +----------------------------------+      lt_tmux --+--> ATB
+                                                                 ATB_EN --^
+```
+
+## 2. Results
+
+Every figure below is from the schematic (no layout is drawn yet), from one
+run of `signoff run signoff/laddertrip.toml` at tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and
+cap low). Mismatch rows use signoff's 40 fixed seeds. The worst value over
+corners, bench parameters and samples is given.
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| DNL, largest | <= 0.5 LSB | 0.147 LSB | ff_hot | dnl |
+| DNL, smallest | >= -0.5 LSB | -0.096 LSB | ss_cold | dnl |
+| DNL, worst of 40 seeds | within +-0.5 LSB | +0.126 / -0.284 LSB | ss_cold | dnl |
+| Least step (monotonic), worst of 40 seeds | >= 0 LSB | 0.716 LSB | ss_cold | dnl |
+| INL after endpoint fit | within +-1 LSB | -0.336 LSB | ff_hot | dnl |
+| Comparator offset sigma, 40 seeds | <= 4 mV | 1.86 mV | ss_cold, vth 0.49 V | comp |
+| Hysteresis | 4 to 20 mV | 8.83 to 10.56 mV | ff_hot / ss_cold | comp |
+| Hysteresis with HYST_DIS high | <= 1 mV | 0.03 mV | ss_cold | comp |
+| Delay at 10 mV overdrive, rise / fall | <= 250 ns (stretch 120 ns) | 106.0 / 106.2 ns | ff_hot, vth 0.49 V | delay |
+| Search result less own rising trip code | within +-1 code | +1 code | ss_cold, 100 mV | search |
+| Search time, start to done | <= 10 us | 8.0 us | every corner | search |
+| Supply current, VDD pin plus IREF | <= 70 uA | 52.6 uA | tt | supply |
+| Whole circuit, trip points at codes 13, 32, 51 | <= 2 LSB | 1.23 LSB (tt), 1.39 LSB (ff_hot) | | trip |
+| Start-up after a 10 us supply ramp | <= 20 us | 12.3 us | ss_cold | powerup |
+| Controller bench failures | 0 | 0 | | ctrl_tb |
+| Threshold settling after a code change | <= 1 us (project row) | 0.81 us | ff_hot | settle |
+| Leg margin above saturation voltage | >= 0.1 V (project row) | 0.148 V | ss_cold | ladder |
+| Rail split | <= 0.2 V (project row) | 0.166 V | ff_hot | ladder |
+| Input pair V_SD at SENSE = -0.1 V | >= 0.1 V (project row) | 0.244 V | ff_hot | comp |
+
+Not yet measured, and listed in signoff/pending: loop stability, the Python
+model and its agreement and yield rows, the controller's Icarus reset test,
+and its OpenROAD flow (slack and routing). The core layout is not drawn, so
+no row has been run on an extracted netlist.
+
+## 3. Pins
+
+The analog top level is cells/laddertrip.spice. Its pins are listed below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
+| IREF | input | 8 uA sunk into the replica (0.5 V across a 62.5 kOhm res_high_po copy of R_th) |
+| SENSE | analog input | -0.1 to 0.6 V |
+| D0 to D5 | input | ladder code from lt_ctrl |
+| HYST_DIS | input | 1 opens the cross-coupled load |
+| ATB_EN, ATB | input, analog | test mux enable and the threshold test pin |
+| TRIP | output | 1 when SENSE is above the threshold |
+
+The controller rtl/lt_ctrl.sv adds clk (1 MHz), rst_n, test_en, start,
+code_in[5:0], atb_req, result[5:0] and done. In test mode the first trial
+code 100000 is held for three clock cycles and each later bit gets one, so
+done rises 8 cycles after the edge that samples start. ATB_EN is held low from
+start to done.
+
+## 4. Use
+
+The project needs these tools on the PATH: ngspice 45, Verilator, make,
+Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this
+workplace. Only a run of `signoff` whose last line reads SIGNOFF PASS is
+signed off. At present the last line is SIGNOFF OPEN, because the items in
+signoff/pending are not built yet.
+
+Two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make search` | builds the controller library and runs the whole-circuit search at tt for SENSE at 250 mV, printing the search result (result) and the part's own rising trip code (own_code) |
+| `make test` | runs the pytest suite, prints signoff/pending, then runs `signoff run` on every configuration in signoff/ |
+
+`.ci/run` installs what these need and calls `make build` and `make test`.
+One bench at one corner runs with, for example,
+`signoff sim signoff/laddertrip.toml dnl --corner tt --samples 0`.
+
+## 5. Folders
+
+| Folder | Contents |
+|---|---|
+| cells/ | one block a file, hand-written SPICE, and the top level |
+| rtl/ | lt_ctrl.sv |
+| benches/ | ngspice decks, post scripts, the d_cosim wrapper, shared bench parts |
+| laddertrip/ | Python trip-point, DNL and INL code |
+| signoff/ | laddertrip.toml, the copy of the locked limits, pending |
+| tests/ | pytest, the controller bench, test cases, planted faults |
+| doc/ | datasheet, design review, design notes |
