@@ -3,55 +3,32 @@
 # dnl_post.py  DNL, INL and least step of the dnl bench
 # ==============================================================================
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from laddertrip.linearity import CODES, SweepError, linearity, read_sweep, trip_point
-
-
-def fail(message):
-    print(f"dnl_post: error: {message}", file=sys.stderr)
-    sys.exit(1)
+from laddertrip.runfolder import fail, sweep_files
 
 
 def main():
-    parser = argparse.ArgumentParser(description="DNL and INL from dnl_00.txt to dnl_63.txt")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder, default $SIGNOFF_DIR")
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply in V, default $SIGNOFF_VDD")
-    arguments = parser.parse_args()
-    if arguments.folder is None:
-        fail("no run folder: give DIR or set SIGNOFF_DIR")
-    if arguments.vdd is None or not arguments.vdd > 0:
-        fail("no supply: give --vdd or set SIGNOFF_VDD")
-
-    # sweep files
-    folder = Path(arguments.folder)
-    if not folder.is_dir():
-        fail(f"{folder}: no such folder")
-    paths = [folder / f"dnl_{code:02d}.txt" for code in range(CODES)]
-    missing = [path.name for path in paths if not path.is_file()]
-    if missing:
-        fail(f"{folder}: missing {', '.join(missing)}")
+    paths, vdd = sweep_files("dnl_post", "DNL and INL from dnl_00.txt to dnl_63.txt",
+                             {code: f"dnl_{code:02d}.txt" for code in range(CODES)})
 
     # rising trip points
     rising = []
-    for code, path in enumerate(paths):
+    for code, path in paths.items():
         try:
             sense, trip = read_sweep(path)
-            rising.append(trip_point(sense, trip, arguments.vdd / 2, "rising"))
+            rising.append(trip_point(sense, trip, vdd / 2, "rising"))
         except SweepError as error:
-            fail(f"code {code}: {error}")
+            fail("dnl_post", f"code {code}: {error}")
 
     try:
         result = linearity(rising)
     except SweepError as error:
-        fail(str(error))
+        fail("dnl_post", str(error))
 
     # figures
     print(f"dnl_max_lsb = {result.dnl_max:.4f}")

@@ -54,9 +54,9 @@ ss_cold and ff_hot, without mismatch unless a row says so.
        at 0.73 V or more at ss_cold, and the heavy rail cascode keeps 0.43 V
        above its saturation voltage.
      - ladder bench (cascode margin), core settling runs, search rows
-     - Settling to 0.25 LSB within 0.56 us for every change into codes 4 to
-       63. Changes into code 1 take up to 1.5 us (case S2). The loops bench
-       is not built, so the loop phase margins are not shown.
+     - Settling to 0.25 LSB within 0.81 us for every change run (settle
+       bench, row code_change_settling). The loops bench is not built, so
+       the loop phase margins are not shown.
    * - R4
      - A test mux left on during a search adds 30 pF to VTH and corrupts the
        first decisions.
@@ -101,12 +101,13 @@ ss_cold and ff_hot, without mismatch unless a row says so.
      - At low codes the threshold settles slower than the 1 us stated for a
        normal-mode code change, and power-up at code 1 may miss 20 us.
      - Costs a datasheet figure
-     - None in the first cut. The mirror gate line is 1.3 pF, so changes
-       from code 0 into code 4 settle in 0.56 us, but changes into code 1
-       take up to 1.5 us. Power-up is run at codes 1 and 32.
-     - core settling runs, powerup bench
-     - Open for code 1 (1.47 us at tt). Start-up met, 12.3 us worst at
-       ss_cold.
+     - The mirror gate line is 1.3 pF, not 5 pF, so changes into code 4
+       settle in 0.56 us. Changes into code 1 took 1.42 us, so a keep-alive
+       leg of 0.05 LSB now holds the gate line near conduction at code 0.
+       Power-up is run at codes 1 and 32.
+     - settle bench (row code_change_settling), powerup bench
+     - Met. Settling 0.81 us worst (ff_hot), start-up 12.3 us worst
+       (ss_cold).
 
 2. Division error of the kit's models
 -------------------------------------

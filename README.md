@@ -61,6 +61,9 @@ corners, bench parameters and samples is given.
 | Rail split | <= 0.2 V (project row) | 0.166 V | ff_hot | ladder |
 | Input pair V_SD at SENSE = -0.1 V | >= 0.1 V (project row) | 0.244 V | ff_hot | comp |
 
+The DNL and INL of the three corners are plotted in doc/dnl.png, made from the
+same run's dnl sweeps by doc/plot_dnl.py.
+
 Not yet measured, and listed in signoff/pending: loop stability, the Python
 model and its agreement and yield rows, the controller's Icarus reset test,
 and its OpenROAD flow (slack and routing). The core layout is not drawn, so
