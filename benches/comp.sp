@@ -22,7 +22,7 @@ comp  offset, hysteresis and pair headroom of lt_comp
 
 vdd    vdd   0     {vdd}
 xiref  vdd   iref  bench_iref
-xbias  vdd   0     iref vg vcn vbp vtail lt_bias
+xbias  vdd   0     iref iref vcn vbp vtail lt_bias
 
 vthr   thr   0     {vth}
 vthm   thr   thm   0

@@ -22,7 +22,7 @@ delay  lt_comp delay at 10 mV overdrive
 
 vdd    vdd   0     {vdd}
 xiref  vdd   iref  bench_iref
-xbias  vdd   0     iref vg vcn vbp vtail lt_bias
+xbias  vdd   0     iref iref vcn vbp vtail lt_bias
 
 vthr   thr   0     {vth}
 vthm   thr   thm   0

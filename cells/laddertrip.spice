@@ -16,10 +16,12 @@
 * Blocks
 * ------------------------------------------------------------------------------
 
-xbias VDD VSS IREF VG VCN VBP VTAIL                 lt_bias
-xlad  VDD VSS VG D0 D1 D2 D3 D4 D5 IO1 IO2          lt_ladder
+* The replica's diode connection (IREF to VG) and the mirror's (X1 to XG)
+* close here, so VG is the IREF net and the mirror gate line is X1.
+xbias VDD VSS IREF IREF VCN VBP VTAIL               lt_bias
+xlad  VDD VSS IREF D0 D1 D2 D3 D4 D5 IO1 IO2        lt_ladder
 xcas  VSS VCN IO1 IO2 X1 X2                         lt_cascode
-xmir  VDD VBP X1 X2 VTH                             lt_mirror
+xmir  VDD VBP X1 X1 X2 VTH                          lt_mirror
 xrth  VTH VSS                                       lt_rth
 xcmp  VDD VSS SENSE VTH VTAIL HYST_DIS TRIP         lt_comp
 xmux  VDD VSS VTH ATB ATB_EN                        lt_tmux
@@ -30,7 +32,7 @@ xmux  VDD VSS VTH ATB ATB_EN                        lt_tmux
 * Lengths from a floorplan sketch with the core in the middle, at about
 * 0.1 fF/um for metal 1 and 2 over field.
 
-cw_vg    VG    VSS 60f
+cw_vg    IREF  VSS 60f
 cw_vcn   VCN   VSS 20f
 cw_vbp   VBP   VSS 20f
 cw_vtail VTAIL VSS 30f

@@ -39,9 +39,9 @@ xa0 R VDD l0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.
 xrc1 IREF VCN R VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xrc2 IREF VCN R VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* Short poly link from the pin to the gate line. The gates of both ladders on
-* VG stay the dominant pole of the replica loop.
-xrg IREF VG VSS sky130_fd_pr__res_high_po w=1.41 l=2
+* IREF (the cascode drain) and VG (the gates) are joined by the level above,
+* which closes the replica's diode connection there, so that a bench can break
+* the loop. The gates of both ladders on VG are its dominant pole.
 
 * ------------------------------------------------------------------------------
 * Rail bias VCN from a pinch-off replica

@@ -58,6 +58,7 @@ Search error                                       +1 code              +-1 code
 Search time                                        8.0 us               10 us
 Supply current at 1.8 V, 27 C                      52.6 uA              70 uA
 Start-up after a 10 us supply ramp                 12.3 us              20 us
+Phase margin of the bias and mirror loops          79.6 deg             60 deg
 Threshold settling after a code change             0.81 us              1 us
 =================================================  ===================  =============
 

@@ -53,10 +53,10 @@ ss_cold and ff_hot, without mismatch unless a row says so.
      - Four lvt 5/4 fingers a side, about 1.3 pF on the gate line. X1 stays
        at 0.73 V or more at ss_cold, and the heavy rail cascode keeps 0.43 V
        above its saturation voltage.
-     - ladder bench (cascode margin), core settling runs, search rows
+     - ladder bench (cascode margin), settle and loops benches, search rows
      - Settling to 0.25 LSB within 0.81 us for every change run (settle
-       bench, row code_change_settling). The loops bench is not built, so
-       the loop phase margins are not shown.
+       bench, row code_change_settling). Phase margin at least 79.6 deg
+       (loops bench, mirror loop at code 63).
    * - R4
      - A test mux left on during a search adds 30 pF to VTH and corrupts the
        first decisions.
@@ -119,3 +119,32 @@ the same size at every corner. The legs and the termination therefore take
 widths that null it at tt: 53, 83.5, 117, 145, 162 and 168 um from the LSB
 end, with 53 um for the termination and two 160 um units in each series
 element, all at L = 10 um.
+
+3. Changes to the plan
+----------------------
+
+Three changes were made to the plan after the review. The first two open the
+two bias loops to a bench and leave the circuit's function as it was; the
+third adds a device. They have not been through a separate review. They are
+listed below with their reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Covering run
+   * - lt_bias no longer joins IREF and VG inside. The level above ties them,
+       which closes the replica's diode connection.
+     - The replica-bias loop can then be broken in a bench. The short poly
+       link that joined them inside is gone.
+     - loops bench, every whole-circuit bench
+   * - lt_mirror has a sixth port, XG, for its gate line. The level above
+       ties it to X1.
+     - The mirror-input loop can then be broken in a bench.
+     - loops bench, every whole-circuit bench
+   * - lt_ladder has a keep-alive leg, nfet_01v8 0.42/16.8 at VG, sinking
+       about 0.05 LSB from IO1 at every code.
+     - Case S2: changes into code 1 took 1.42 us to settle.
+     - settle bench, dnl bench

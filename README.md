@@ -55,6 +55,7 @@ corners, bench parameters and samples is given.
 | Supply current, VDD pin plus IREF | <= 70 uA | 52.6 uA | tt | supply |
 | Whole circuit, trip points at codes 13, 32, 51 | <= 2 LSB | 1.23 LSB (tt), 1.39 LSB (ff_hot) | | trip |
 | Start-up after a 10 us supply ramp | <= 20 us | 12.3 us | ss_cold | powerup |
+| Phase margin, replica-bias and mirror-input loops | >= 60 deg | 79.6 deg | tt, code 63, mirror | loops |
 | Controller bench failures | 0 | 0 | | ctrl_tb |
 | Threshold settling after a code change | <= 1 us (project row) | 0.81 us | ff_hot | settle |
 | Leg margin above saturation voltage | >= 0.1 V (project row) | 0.148 V | ss_cold | ladder |
@@ -64,8 +65,8 @@ corners, bench parameters and samples is given.
 The DNL and INL of the three corners are plotted in doc/dnl.png, made from the
 same run's dnl sweeps by doc/plot_dnl.py.
 
-Not yet measured, and listed in signoff/pending: loop stability, the Python
-model and its agreement and yield rows, the controller's Icarus reset test,
+Not yet measured, and listed in signoff/pending: the Python model and its
+agreement and yield rows, the controller's Icarus reset test,
 and its OpenROAD flow (slack and routing). The core layout is not drawn, so
 no row has been run on an extracted netlist.
 
