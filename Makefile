@@ -10,7 +10,7 @@ NGSPICE   := ngspice
 
 RTL       := rtl/lt_ctrl.sv
 
-.PHONY: build test search ctrl_tb cosim cosim_check
+.PHONY: build test search ctrl_tb ctrl_reset cosim cosim_check
 
 # ------------------------------------------------------------------------------
 # Build, tests and the main job
@@ -52,6 +52,23 @@ ctrl_tb:
 	  if [ $$status -ne 0 ]; then echo "ctrl_tb: run failed ($$status)" >&2; exit 1; fi; \
 	  if [ "$$(grep -cE '^failures = [0-9]+$$' $(CTRL_TB_DIR)/run.log)" != 1 ]; then \
 	    echo "ctrl_tb: no single failures line" >&2; exit 1; fi
+
+# ------------------------------------------------------------------------------
+# Controller reset test in Icarus
+# ------------------------------------------------------------------------------
+
+CTRL_RESET_DIR := $(BUILD)/ctrl_reset
+
+# Prints "unknown_outputs = N"; a failed build or run exits non-zero.
+ctrl_reset:
+	@rm -rf $(CTRL_RESET_DIR)
+	@mkdir -p $(CTRL_RESET_DIR)
+	@iverilog -g2012 -o $(CTRL_RESET_DIR)/sim $(RTL) tests/ctrl/ctrl_reset.sv
+	@vvp -n $(CTRL_RESET_DIR)/sim > $(CTRL_RESET_DIR)/run.log 2>&1 \
+	  || { cat $(CTRL_RESET_DIR)/run.log; echo "ctrl_reset: run failed" >&2; exit 1; }
+	@grep -v 'finish called' $(CTRL_RESET_DIR)/run.log
+	@test "$$(grep -cE '^unknown_outputs = [0-9]+$$' $(CTRL_RESET_DIR)/run.log)" = 1 \
+	  || { echo "ctrl_reset: no single unknown_outputs line" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Controller library for d_cosim

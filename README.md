@@ -57,6 +57,7 @@ corners, bench parameters and samples is given.
 | Start-up after a 10 us supply ramp | <= 20 us | 12.3 us | ss_cold | powerup |
 | Phase margin, replica-bias and mirror-input loops | >= 60 deg | 79.6 deg | tt, code 63, mirror | loops |
 | Controller bench failures | 0 | 0 | | ctrl_tb |
+| Controller outputs unknown after reset (Icarus) | 0 | 0 | | ctrl_reset |
 | Threshold settling after a code change | <= 1 us (project row) | 0.81 us | ff_hot | settle |
 | Leg margin above saturation voltage | >= 0.1 V (project row) | 0.148 V | ss_cold | ladder |
 | Rail split | <= 0.2 V (project row) | 0.166 V | ff_hot | ladder |
@@ -66,8 +67,8 @@ The DNL and INL of the three corners are plotted in doc/dnl.png, made from the
 same run's dnl sweeps by doc/plot_dnl.py.
 
 Not yet measured, and listed in signoff/pending: the Python model and its
-agreement and yield rows, the controller's Icarus reset test,
-and its OpenROAD flow (slack and routing). The core layout is not drawn, so
+agreement and yield rows, and the controller's OpenROAD flow (slack and
+routing). The core layout is not drawn, so
 no row has been run on an extracted netlist.
 
 ## 3. Pins
@@ -92,7 +93,7 @@ start to done.
 
 ## 4. Use
 
-The project needs these tools on the PATH: ngspice 45, Verilator, make,
+The project needs these tools on the PATH: ngspice 45, Verilator, Icarus, make,
 Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this
 workplace. Only a run of `signoff` whose last line reads SIGNOFF PASS is
 signed off. At present the last line is SIGNOFF OPEN, because the items in
