@@ -10,7 +10,7 @@ NGSPICE   := ngspice
 
 RTL       := rtl/lt_ctrl.sv
 
-.PHONY: build test search ctrl_tb ctrl_reset cosim cosim_check
+.PHONY: build test search ctrl_tb ctrl_reset ctrl_flow cosim cosim_check
 
 # ------------------------------------------------------------------------------
 # Build, tests and the main job
@@ -69,6 +69,38 @@ ctrl_reset:
 	@grep -v 'finish called' $(CTRL_RESET_DIR)/run.log
 	@test "$$(grep -cE '^unknown_outputs = [0-9]+$$' $(CTRL_RESET_DIR)/run.log)" = 1 \
 	  || { echo "ctrl_reset: no single unknown_outputs line" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+
+FLOW_DIR     := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_DIR)/results/sky130hd/lt_ctrl/base
+FLOW_DRC     := $(FLOW_DIR)/reports/sky130hd/lt_ctrl/base/5_route_drc.rpt
+LIB_DIR      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Slack is taken again after the flow at each corner alone, with a 5 % derate,
+# and the worst of the two is printed. The detailed router's report lists one
+# "violation type" line for each violation that it left.
+ctrl_flow:
+	@rm -rf $(FLOW_DIR)
+	@mkdir -p $(FLOW_DIR)
+	@TMPDIR=/tmp $(MAKE) -s -C $(FLOW_DIR) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+	    LADDERTRIP_ROOT=$(CURDIR) WORK_HOME=$(abspath $(FLOW_DIR)) NUM_CORES=$(JOBS) \
+	    > $(FLOW_DIR)/flow.log 2>&1 \
+	  || { tail -40 $(FLOW_DIR)/flow.log; echo "ctrl_flow: flow failed" >&2; exit 1; }
+	@test -f $(FLOW_RESULTS)/6_final.odb -a -f $(FLOW_DRC) \
+	  || { echo "ctrl_flow: no final database or route report" >&2; exit 1; }
+	@for corner in slow:ss_n40C_1v60 fast:ff_100C_1v95; do \
+	  RESULTS=$(FLOW_RESULTS) CORNER=$${corner%%:*} LIB=$(LIB_DIR)/sky130_fd_sc_hd__$${corner#*:}.lib \
+	    openroad -exit -no_init flow/check.tcl 2>&1 | grep '^slack ' || exit 1; \
+	done > $(FLOW_DIR)/slack.txt
+	@test "$$(wc -l < $(FLOW_DIR)/slack.txt)" = 4 \
+	  || { cat $(FLOW_DIR)/slack.txt; echo "ctrl_flow: slack not read at both corners" >&2; exit 1; }
+	@cat $(FLOW_DIR)/slack.txt
+	@awk '$$3 == "setup" { if (!n++ || $$4 < m) m = $$4 } END { print "setup_slack_ns = " m }' $(FLOW_DIR)/slack.txt
+	@awk '$$3 == "hold"  { if (!n++ || $$4 < m) m = $$4 } END { print "hold_slack_ns = " m }' $(FLOW_DIR)/slack.txt
+	@echo "drc_violations = $$(grep -c 'violation type' $(FLOW_DRC))"
 
 # ------------------------------------------------------------------------------
 # Controller library for d_cosim

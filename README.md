@@ -58,6 +58,8 @@ corners, bench parameters and samples is given.
 | Phase margin, replica-bias and mirror-input loops | >= 60 deg | 79.6 deg | tt, code 63, mirror | loops |
 | Controller bench failures | 0 | 0 | | ctrl_tb |
 | Controller outputs unknown after reset (Icarus) | 0 | 0 | | ctrl_reset |
+| Controller setup / hold slack, 5 % derate, ss and ff Liberty | >= 0 ns | 597.1 / 0.166 ns | fast corner for hold | ctrl_flow |
+| Controller routing violations (sky130hd flow) | 0 | 0 | | ctrl_flow |
 | Threshold settling after a code change | <= 1 us (project row) | 0.81 us | ff_hot | settle |
 | Leg margin above saturation voltage | >= 0.1 V (project row) | 0.148 V | ss_cold | ladder |
 | Rail split | <= 0.2 V (project row) | 0.166 V | ff_hot | ladder |
@@ -67,9 +69,8 @@ The DNL and INL of the three corners are plotted in doc/dnl.png, made from the
 same run's dnl sweeps by doc/plot_dnl.py.
 
 Not yet measured, and listed in signoff/pending: the Python model and its
-agreement and yield rows, and the controller's OpenROAD flow (slack and
-routing). The core layout is not drawn, so
-no row has been run on an extracted netlist.
+agreement and yield rows. The core layout is not drawn, so no row has been
+run on an extracted netlist.
 
 ## 3. Pins
 
@@ -116,6 +117,7 @@ One bench at one corner runs with, for example,
 |---|---|
 | cells/ | one block a file, hand-written SPICE, and the top level |
 | rtl/ | lt_ctrl.sv |
+| flow/ | the controller's OpenROAD flow settings, constraints and slack script |
 | benches/ | ngspice decks, post scripts, the d_cosim wrapper, shared bench parts |
 | laddertrip/ | Python trip-point, DNL and INL code |
 | signoff/ | laddertrip.toml, the copy of the locked limits, pending |
