@@ -8,9 +8,9 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and a second reading of the plan found two more
-cases in the search and settling. Each finding is listed below with its
+The plan was reviewed against the specification before design work, and a
+second reading of the plan found two more cases, in the search and in the
+settling of the threshold. Each finding is listed below with its
 failing case, its severity, the fix taken and the run that covers it. Outcomes
 are from the schematic runs of ``signoff sim signoff/laddertrip.toml`` at tt,
 ss_cold and ff_hot, without mismatch unless a row says so.
