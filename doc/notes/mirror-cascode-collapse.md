@@ -2,7 +2,7 @@
 
 ## Failure
 
-In the first whole-core DC runs, the input cascode of lt_mirror had 2 to 30 mV
+In the first whole-core DC runs (scratch decks, not kept in the project), the input cascode of lt_mirror had 2 to 30 mV
 of source-drain voltage at code 1 (tt and ff_hot), because VBP is fixed while
 the mirror gate X1 rises towards VDD as I_o1 falls 64 times. The input device
 then sees a different drain voltage from the output device.
