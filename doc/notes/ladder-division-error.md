@@ -3,11 +3,12 @@
 ## Failure
 
 The first cut of lt_ladder used units of W/L 10/15 at about 4 uA each, in
-moderate inversion. The runs below are scratch DC decks of the ladder and
-core with the kit's corner models, which are not kept in the project. A DC run of the ladder alone at tt, with both rails forced
-to 0.4 V, gave 33.3 LSB at code 32 instead of 32, a DNL near +1.6 LSB at the
-MSB transition. Forcing the rails to 0.2 V and 0.9 V moved the error by less
-than 0.5 LSB, so channel-length modulation was not the cause.
+moderate inversion. The runs below are scratch DC decks of the ladder and core
+with the kit's corner models, which are not kept in the project. A DC run of
+the ladder alone at tt, with both rails forced to 0.4 V, gave 33.3 LSB at code
+32 instead of 32, a DNL near +1.6 LSB at the MSB transition. Forcing the rails
+to 0.2 V and 0.9 V moved the error by less than 0.5 LSB, so channel-length
+modulation was not the cause.
 
 ## Cause
 
