@@ -112,8 +112,11 @@ COSIM_LIB     := $(COSIM_DIR)/lt_ctrl_cosim.so
 
 # vlnggen names the library after the first .v argument and writes it to the
 # working directory. It exits 0 even when Verilator fails, so the library's
-# presence is the test.
-cosim:
+# presence is the test. The library is remade only when its sources change, so
+# `make build` and `make test` in one CI run build it once.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(COSIM_WRAPPER) $(RTL)
 	@rm -rf $(COSIM_DIR)
 	@mkdir -p $(COSIM_DIR)
 	@cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module lt_ctrl_cosim -j $(JOBS) \
