@@ -10,7 +10,7 @@ NGSPICE   := ngspice
 
 RTL       := rtl/lt_ctrl.sv
 
-.PHONY: build test search ctrl_tb ctrl_reset ctrl_flow cosim cosim_check
+.PHONY: build test search ctrl_tb ctrl_reset ctrl_flow cosim cosim_check layout core_png
 
 # ------------------------------------------------------------------------------
 # Build, tests and the main job
@@ -18,7 +18,7 @@ RTL       := rtl/lt_ctrl.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-build: cosim
+build: cosim layout
 
 # pytest first, then the whole of sign-off on every configuration. The open
 # items in signoff/pending are printed before the verdicts.
@@ -129,3 +129,21 @@ cosim_check: cosim
 	@$(NGSPICE) -b benches/cosim_check.sp > $(COSIM_DIR)/cosim_check.log 2>&1 \
 	  || { cat $(COSIM_DIR)/cosim_check.log; echo "cosim_check: ngspice failed" >&2; exit 1; }
 	@grep -E '^cosim_(result|done_us) = ' $(COSIM_DIR)/cosim_check.log
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+LAYOUT_DIR := $(BUILD)/layout
+CORE_GDS   := $(LAYOUT_DIR)/lt_core.gds
+CORE_CELLS := cells/lt_core.spice cells/lt_ladder.spice cells/lt_cascode.spice cells/lt_mirror.spice
+
+# The script writes the cell through Magic and fails when no GDS comes out.
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/lt_core.py $(CORE_CELLS)
+	@python3 layout/lt_core.py $(LAYOUT_DIR)
+
+# The picture in the datasheet, drawn from the GDS
+core_png: $(CORE_GDS)
+	python3 layout/plot_core.py $(CORE_GDS) doc/lt_core.png

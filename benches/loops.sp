@@ -4,9 +4,7 @@ loops bench: phase margin of the replica-bias and mirror-input loops
 * ==============================================================================
 
 .include ../cells/lt_bias.spice
-.include ../cells/lt_ladder.spice
-.include ../cells/lt_cascode.spice
-.include ../cells/lt_mirror.spice
+.include ../cells/lt_core.spice
 .include ../cells/lt_rth.spice
 .include include/iref.sp
 .include include/pins.sp
@@ -41,9 +39,7 @@ xd5 e5 d5 vdd bench_drive
 xbias vdd 0 iref vg vcn vbp vtail             lt_bias
 vzb   vg iref dc 0 ac {bias_v}
 izb   0  iref dc 0 ac {bias_i}
-xlad  vdd 0 vg d0 d1 d2 d3 d4 d5 io1 io2      lt_ladder
-xcas  0 vcn io1 io2 x1 x2                     lt_cascode
-xmir  vdd vbp x1 xg x2 vth                    lt_mirror
+xcore vdd 0 vg vcn vbp d0 d1 d2 d3 d4 d5 x1 xg vth lt_core
 vzm   xg x1 dc 0 ac {mirror_v}
 izm   0  x1 dc 0 ac {mirror_i}
 xrth  vth 0                                   lt_rth

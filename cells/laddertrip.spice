@@ -3,9 +3,7 @@
 * ==============================================================================
 
 .include lt_bias.spice
-.include lt_ladder.spice
-.include lt_cascode.spice
-.include lt_mirror.spice
+.include lt_core.spice
 .include lt_rth.spice
 .include lt_comp.spice
 .include lt_tmux.spice
@@ -19,9 +17,7 @@
 * The replica's diode connection (IREF to VG) and the mirror's (X1 to XG)
 * close here, so VG is the IREF net and the mirror gate line is X1.
 xbias VDD VSS IREF IREF VCN VBP VTAIL               lt_bias
-xlad  VDD VSS IREF D0 D1 D2 D3 D4 D5 IO1 IO2        lt_ladder
-xcas  VSS VCN IO1 IO2 X1 X2                         lt_cascode
-xmir  VDD VBP X1 X1 X2 VTH                          lt_mirror
+xcore VDD VSS IREF VCN VBP D0 D1 D2 D3 D4 D5 X1 X1 VTH lt_core
 xrth  VTH VSS                                       lt_rth
 xcmp  VDD VSS SENSE VTH VTAIL HYST_DIS TRIP         lt_comp
 xmux  VDD VSS VTH ATB ATB_EN                        lt_tmux
@@ -30,16 +26,13 @@ xmux  VDD VSS VTH ATB ATB_EN                        lt_tmux
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 * Lengths from a floorplan sketch with the core in the middle, at about
-* 0.1 fF/um for metal 1 and 2 over field.
+* 0.1 fF/um for metal 1 and 2 over field. Nets inside lt_core carry their
+* extracted capacitance instead.
 
 cw_vg    IREF  VSS 60f
 cw_vcn   VCN   VSS 20f
 cw_vbp   VBP   VSS 20f
 cw_vtail VTAIL VSS 30f
-cw_io1   IO1   VSS 30f
-cw_io2   IO2   VSS 30f
-cw_x1    X1    VSS 20f
-cw_x2    X2    VSS 20f
 cw_vth   VTH   VSS 40f
 cw_sense SENSE VSS 20f
 cw_trip  TRIP  VSS 20f

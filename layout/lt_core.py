@@ -343,6 +343,7 @@ def run_magic(folder, name, lines):
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "layout").resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lt_core.gds").unlink(missing_ok=True)
     build(folder)
     run_magic(folder, "gds.tcl", ["load lt_core", "select top cell", "expand",
                                   "gds write lt_core.gds"])
