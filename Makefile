@@ -10,7 +10,7 @@ NGSPICE   := ngspice
 
 RTL       := rtl/lt_ctrl.sv
 
-.PHONY: build test search ctrl_tb ctrl_reset ctrl_flow cosim cosim_check layout core_png
+.PHONY: build test search ctrl_tb ctrl_reset ctrl_flow cosim cosim_check layout core_png crossings
 
 # ------------------------------------------------------------------------------
 # Build, tests and the main job
@@ -147,3 +147,28 @@ $(CORE_GDS): layout/lt_core.py $(CORE_CELLS)
 # The picture in the datasheet, drawn from the GDS
 core_png: $(CORE_GDS)
 	python3 layout/plot_core.py $(CORE_GDS) doc/lt_core.png
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+
+CROSS_DIR     := $(BUILD)/crossings
+CROSS_CONFIG  := crossings/crossings.toml
+CROSS_BENCHES := ladder loops settle comp trip powerup supply
+CROSS_CORNERS := ss_hv_cold ff_lv_hot ff_rc_high ss_rc_low
+
+# One signoff sim a bench and corner, JOBS at a time. Every table is kept,
+# failures too, and the collected tables go to $(CROSS_DIR)/tables.md.
+crossings: build
+	@rm -rf $(CROSS_DIR)
+	@mkdir -p $(CROSS_DIR)
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  echo "$$bench $$corner"; done; done \
+	| xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CROSS_CONFIG) $$0 --corner $$1 --samples 0 -j 1 \
+	    --out $(CROSS_DIR)/$$0_$$1 > $(CROSS_DIR)/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  echo "## $$bench at $$corner"; echo; \
+	  cat $(CROSS_DIR)/$${bench}_$$corner/spec/table.md 2>/dev/null \
+	    || { echo "no table"; tail -5 $(CROSS_DIR)/$${bench}_$$corner.log; }; echo; \
+	done; done > $(CROSS_DIR)/tables.md
+	@echo "crossings: tables in $(CROSS_DIR)/tables.md"

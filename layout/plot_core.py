@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 1600, 1000
+WIDTH = 1600
 
 # Wells, diffusion, poly and metals 1 to 4 show the rows and the wiring
 # without the implant and marker layers drowning them.
@@ -32,7 +32,11 @@ def main():
         layer.visible = source in SHOWN
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), WIDTH, HEIGHT)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = max(200, round(WIDTH * box.height() / box.width() * 1.1))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.save_image(str(png), WIDTH, height)
     if not png.is_file():
         sys.exit(f"plot_core.py: no image written to {png}")
     print(f"plot_core.py: wrote {png}")
