@@ -10,7 +10,7 @@ NGSPICE   := ngspice
 
 RTL       := rtl/lt_ctrl.sv
 
-.PHONY: build test search ctrl_tb ctrl_reset ctrl_flow cosim cosim_check
+.PHONY: build test search ctrl_tb ctrl_reset ctrl_flow cosim cosim_check unit_sweep unit_mismatch
 
 # ------------------------------------------------------------------------------
 # Build, tests and the main job
@@ -129,3 +129,27 @@ cosim_check: cosim
 	@$(NGSPICE) -b benches/cosim_check.sp > $(COSIM_DIR)/cosim_check.log 2>&1 \
 	  || { cat $(COSIM_DIR)/cosim_check.log; echo "cosim_check: ngspice failed" >&2; exit 1; }
 	@grep -E '^cosim_(result|done_us) = ' $(COSIM_DIR)/cosim_check.log
+
+# ------------------------------------------------------------------------------
+# Ladder unit sweeps
+# ------------------------------------------------------------------------------
+
+SWEEP_DIR := $(BUILD)/sweeps
+
+# Division error of a nominal-ratio ladder over segments, L and W/L at tt,
+# ss_cold and ff_hot, as a Markdown table. Takes about ten minutes at JOBS=3.
+unit_sweep:
+	@rm -rf $(SWEEP_DIR)/unit $(SWEEP_DIR)/unit.md
+	@mkdir -p $(SWEEP_DIR)
+	@python3 sweeps/unit_sweep.py -j $(JOBS) --out $(SWEEP_DIR)/unit > $(SWEEP_DIR)/unit.md \
+	  || { cat $(SWEEP_DIR)/unit.md; echo "unit_sweep: failed" >&2; exit 1; }
+	@echo "unit_sweep: wrote $(SWEEP_DIR)/unit.md"
+
+# Worst of 40 seeds at ss_cold for the stacked units near the chosen one
+unit_mismatch:
+	@rm -rf $(SWEEP_DIR)/mismatch $(SWEEP_DIR)/mismatch.md
+	@mkdir -p $(SWEEP_DIR)
+	@python3 sweeps/unit_sweep.py -j $(JOBS) --corners ss_cold --stacks 8 --lengths 8,12,16 --ratios 4,6 \
+	    --samples 40 --out $(SWEEP_DIR)/mismatch > $(SWEEP_DIR)/mismatch.md \
+	  || { cat $(SWEEP_DIR)/mismatch.md; echo "unit_mismatch: failed" >&2; exit 1; }
+	@echo "unit_mismatch: wrote $(SWEEP_DIR)/mismatch.md"
