@@ -47,8 +47,10 @@ cvth vth 0 50f
 * ------------------------------------------------------------------------------
 * Margins at codes 1, 32 and 63
 * ------------------------------------------------------------------------------
-* A leg's margin is its V_DS less the model's saturation voltage. The rail
-* cascode and mirror margins are taken the same way at the same codes.
+* A leg's margin is the V_DS of its unit's top segment, the only one that
+* pinches off, less the model's saturation voltage, over the legs of both the
+* ladder and the replica. The rail cascode margins
+* are taken the same way at the same codes.
 
 .control
 set num_threads=1
@@ -71,14 +73,21 @@ while pass < 3
   alter vb4 dc = $&bit4
   alter vb5 dc = $&bit5
   op
-  let m5 = v(xlad.l5) - @m.xlad.xl5.msky130_fd_pr__nfet_01v8[vdsat]
-  let m4 = v(xlad.l4) - v(xlad.n2) - @m.xlad.xl4.msky130_fd_pr__nfet_01v8[vdsat]
-  let m3 = v(xlad.l3) - v(xlad.n3) - @m.xlad.xl3.msky130_fd_pr__nfet_01v8[vdsat]
-  let m2 = v(xlad.l2) - v(xlad.n4) - @m.xlad.xl2.msky130_fd_pr__nfet_01v8[vdsat]
-  let m1 = v(xlad.l1) - v(xlad.n5) - @m.xlad.xl1.msky130_fd_pr__nfet_01v8[vdsat]
-  let m0 = v(xlad.l0) - v(xlad.n6) - @m.xlad.xl0.msky130_fd_pr__nfet_01v8[vdsat]
-  let mt = v(io2) - v(xlad.n6) - @m.xlad.xt.msky130_fd_pr__nfet_01v8[vdsat]
-  let legs = vector(7)
+  let m5 = v(xlad.l5) - v(xlad.xl5.u1) - @m.xlad.xl5.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let m4 = v(xlad.l4) - v(xlad.xl4.u1) - @m.xlad.xl4.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let m3 = v(xlad.l3) - v(xlad.xl3.u1) - @m.xlad.xl3.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let m2 = v(xlad.l2) - v(xlad.xl2.u1) - @m.xlad.xl2.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let m1 = v(xlad.l1) - v(xlad.xl1.u1) - @m.xlad.xl1.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let m0 = v(xlad.l0) - v(xlad.xl0.u1) - @m.xlad.xl0.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let mt = v(io2) - v(xlad.xt.u1) - @m.xlad.xt.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let r5 = v(xbias.l5) - v(xbias.xl5.u1) - @m.xbias.xl5.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let r4 = v(xbias.l4) - v(xbias.xl4.u1) - @m.xbias.xl4.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let r3 = v(xbias.l3) - v(xbias.xl3.u1) - @m.xbias.xl3.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let r2 = v(xbias.l2) - v(xbias.xl2.u1) - @m.xbias.xl2.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let r1 = v(xbias.l1) - v(xbias.xl1.u1) - @m.xbias.xl1.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let r0 = v(xbias.l0) - v(xbias.xl0.u1) - @m.xbias.xl0.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let rt = v(xbias.r) - v(xbias.xt.u1) - @m.xbias.xt.xu1.msky130_fd_pr__nfet_01v8[vdsat]
+  let legs = vector(14)
   let legs[0] = m5
   let legs[1] = m4
   let legs[2] = m3
@@ -86,8 +95,15 @@ while pass < 3
   let legs[4] = m1
   let legs[5] = m0
   let legs[6] = mt
+  let legs[7] = r5
+  let legs[8] = r4
+  let legs[9] = r3
+  let legs[10] = r2
+  let legs[11] = r1
+  let legs[12] = r0
+  let legs[13] = rt
   let least = vecmin(legs)
-  echo "code $&code: leg margin $&least V, rails $&v(io1) $&v(io2) V, x1 $&v(x1) V, vth $&v(vth) V"
+  echo "code $&code: keep-alive $&@m.xlad.xk.xk1.msky130_fd_pr__nfet_01v8[id] A, leg margin $&least V, rails $&v(io1) $&v(io2) V, replica rail $&v(xbias.r) V, vcn $&v(vcn) V, vg $&v(iref) V, x1 $&v(x1) V, vth $&v(vth) V"
   if least < margin
     let margin = least
   end

@@ -5,42 +5,38 @@
 .subckt lt_ladder VDD VSS VG D0 D1 D2 D3 D4 D5 IO1 IO2
 
 * ------------------------------------------------------------------------------
-* Ladder units, nfet_01v8 at L 10
+* Ladder units
 * ------------------------------------------------------------------------------
-* W/L 16 holds every unit in weak inversion at all corners, so pinch-off stays
-* near 0.1 V under rails of 0.24 V or more, and 1600 um2 a unit gives a sigma
-* Vt of 0.08 mV. The kit's models split the current unequally at each node in
-* weak inversion, with nearly the same error at every corner. The legs and the
-* termination are narrowed from the LSB end to null it at tt, while the series
-* elements stay two 160/10 units. Node 1 is VSS.
+* Every leg, series element and the termination is one lt_ladder_unit, at the
+* nominal ratios of 1, 2 and 1 units. Node 1 is VSS.
 
 * legs, MSB on VSS
-xl5  l5  VG VSS VSS sky130_fd_pr__nfet_01v8 w=168 l=10 ad=48.7 as=48.7 pd=336.6 ps=336.6
-xl4  l4  VG n2  VSS sky130_fd_pr__nfet_01v8 w=162 l=10 ad=47.0 as=47.0 pd=324.6 ps=324.6
-xl3  l3  VG n3  VSS sky130_fd_pr__nfet_01v8 w=145 l=10 ad=42.0 as=42.0 pd=290.6 ps=290.6
-xl2  l2  VG n4  VSS sky130_fd_pr__nfet_01v8 w=117 l=10 ad=33.9 as=33.9 pd=234.6 ps=234.6
-xl1  l1  VG n5  VSS sky130_fd_pr__nfet_01v8 w=83.5 l=10 ad=24.2 as=24.2 pd=167.6 ps=167.6
-xl0  l0  VG n6  VSS sky130_fd_pr__nfet_01v8 w=53 l=10 ad=15.4 as=15.4 pd=106.6 ps=106.6
+xl5  l5  VG VSS VSS lt_ladder_unit
+xl4  l4  VG n2  VSS lt_ladder_unit
+xl3  l3  VG n3  VSS lt_ladder_unit
+xl2  l2  VG n4  VSS lt_ladder_unit
+xl1  l1  VG n5  VSS lt_ladder_unit
+xl0  l0  VG n6  VSS lt_ladder_unit
 
 * series elements, two units each
-xs1a n2  VG VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xs1b n2  VG VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xs2a n3  VG n2  VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xs2b n3  VG n2  VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xs3a n4  VG n3  VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xs3b n4  VG n3  VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xs4a n5  VG n4  VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xs4b n5  VG n4  VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xs5a n6  VG n5  VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xs5b n6  VG n5  VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xs1a n2  VG VSS VSS lt_ladder_unit
+xs1b n2  VG VSS VSS lt_ladder_unit
+xs2a n3  VG n2  VSS lt_ladder_unit
+xs2b n3  VG n2  VSS lt_ladder_unit
+xs3a n4  VG n3  VSS lt_ladder_unit
+xs3b n4  VG n3  VSS lt_ladder_unit
+xs4a n5  VG n4  VSS lt_ladder_unit
+xs4b n5  VG n4  VSS lt_ladder_unit
+xs5a n6  VG n5  VSS lt_ladder_unit
+xs5b n6  VG n5  VSS lt_ladder_unit
 
 * Keep-alive leg, about 0.05 LSB into IO1 at every code. It holds the mirror
 * gate line near conduction at code 0, so a change into code 1 settles within
 * 1 us; the threshold moves up by the same 0.05 LSB at every code.
-xk   IO1 VG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk   IO1 VG VSS VSS lt_ladder_keep
 
 * termination, always to IO2
-xt   IO2 VG n6  VSS sky130_fd_pr__nfet_01v8 w=53 l=10 ad=15.4 as=15.4 pd=106.6 ps=106.6
+xt   IO2 VG n6  VSS lt_ladder_unit
 
 * ------------------------------------------------------------------------------
 * Steering switches
@@ -88,3 +84,39 @@ xng G C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps
 xph H D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnh H D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends lt_ladder_drive
+
+* ------------------------------------------------------------------------------
+* Ladder unit
+* ------------------------------------------------------------------------------
+* Eight nfet_01v8 segments of 48/1.5 in series, W/L 4 and 576 um2 of gate for
+* the unit. The kit's model departs from the difference form f(VS) - f(VD)
+* near pinch-off, so one long device a unit would leave 1 to 3 % on the upper
+* bits and 15 to 30 % on bit 0 at nominal ratios. In a stack only the top
+* segment pinches off, and the error falls about eightfold. The inner
+* diffusions are shared and carry no contacts.
+
+.subckt lt_ladder_unit D G S B
+xu1 D  G u1 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu2 u1 G u2 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu3 u2 G u3 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu4 u3 G u4 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu5 u4 G u5 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu6 u5 G u6 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu7 u6 G u7 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu8 u7 G S  B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+.ends lt_ladder_unit
+
+* ------------------------------------------------------------------------------
+* Keep-alive device
+* ------------------------------------------------------------------------------
+* Six 0.42/16.8 segments in series, W/L 1/240, for about 1/640 of a unit's
+* saturated current. The kit has no single nfet_01v8 long enough.
+
+.subckt lt_ladder_keep D G S B
+xk1 D  G k1 B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk2 k1 G k2 B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk3 k2 G k3 B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk4 k3 G k4 B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk5 k4 G k5 B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk6 k5 G S  B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends lt_ladder_keep

@@ -25,6 +25,8 @@ LINE    = re.compile(r"^unit (\S+)((?: \S+=\S+)*): (.*)$")
 FIGURE  = re.compile(r"^(\w+) = (\S+)$")
 SAMPLE  = re.compile(r"_wl_([0-9.]+)_sample_(\d+)$")
 
+MINIMUM_SEGMENT = 0.5   # um, shortest segment swept
+
 # Mid-code rail voltages of the core at each corner (ladder bench, code 32)
 RAILS   = {"tt": 0.33, "ss_cold": 0.27, "ff_hot": 0.38}
 
@@ -61,8 +63,8 @@ def simulate(corner, length, ratios, stack, rail, out, jobs, samples):
             if not match or match.group(1) != corner:
                 continue
             at = dict(word.split("=") for word in match.group(2).split())
-            text = "\n".join(f"{name} = {value}" for name, value in
-                             (pair.split("=", 1) for pair in match.group(3).replace(" ", "").split(",")))
+            pairs = [pair.split("=", 1) for pair in match.group(3).replace(" ", "").split(",")]
+            text = "\n".join(f"{pair[0]} = {pair[1]}" for pair in pairs if len(pair) == 2)
             rows.setdefault(float(at["wl"]), {})[0] = figures_of(text)
     else:
         for log in sorted(Path(out, "spec", BENCH).glob(f"{corner}_*_sample_*/run.log")):
@@ -93,6 +95,8 @@ def nominal(arguments):
         rail = arguments.rail if arguments.rail else RAILS[corner]
         for stack, length in product(arguments.stacks, arguments.lengths):
             ratios = [ratio for ratio in arguments.ratios if ratio * length >= 0.42]
+            if length / stack < MINIMUM_SEGMENT:
+                continue
             rows = simulate(corner, length, ratios, stack, rail, Path(arguments.out) / corner, arguments.jobs, 0)
             for ratio in ratios:
                 row = rows.get(ratio, {}).get(0)
@@ -120,6 +124,8 @@ def mismatch(arguments):
         rail = arguments.rail if arguments.rail else RAILS[corner]
         for stack, length in product(arguments.stacks, arguments.lengths):
             ratios = [ratio for ratio in arguments.ratios if ratio * length >= 0.42]
+            if length / stack < MINIMUM_SEGMENT:
+                continue
             rows = simulate(corner, length, ratios, stack, rail, Path(arguments.out) / f"{corner}_s{stack}_l{length:g}",
                             arguments.jobs, arguments.samples)
             for ratio in ratios:
@@ -146,7 +152,7 @@ def main():
     parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
     parser.add_argument("--stacks", type=lambda text: [int(word) for word in text.split(",")], default=[1, 4, 8],
                         help="segments in series in a unit, 1 to 8")
-    parser.add_argument("--lengths", type=numbers, default=[1, 2, 4, 8, 12, 16], help="unit length, all segments (um)")
+    parser.add_argument("--lengths", type=numbers, default=[4, 8, 12, 16], help="unit length, all segments (um)")
     parser.add_argument("--ratios", type=numbers, default=[2, 4, 6, 8, 12, 16])
     parser.add_argument("--rail", type=float, default=0.0, help="one rail voltage at every corner (V)")
     parser.add_argument("--samples", type=int, default=0, help="mismatch seeds, 0 for nominal")
