@@ -47,9 +47,11 @@ xrc2 IREF VCN R VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 p
 * Rail bias VCN from a pinch-off replica
 * ------------------------------------------------------------------------------
 * A unit at VG fed 3/4 of a unit copy's current sits in triode a few UT above
-* VSS, as the ladder's own lower nodes do over corners. The small lvt diode
-* above it sets VCN near 0.84 V at every corner, which puts the rails at 0.24
-* to 0.44 V, at least 0.14 V above the legs' saturation voltage.
+* VSS, as the ladder's own lower nodes do over corners. The lvt diode of W/L
+* 1/8 above it sets VCN at 0.98 to 1.05 V, which puts the rails at 0.36 to
+* 0.69 V. Only the top segment of a stacked unit pinches off and its source
+* sits several UT above the leg's, so the legs keep 0.17 V or more over the
+* saturation voltage there.
 
 xpu  p   VG  VSS VSS lt_bias_unit
 xpq  VCN VCN p   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

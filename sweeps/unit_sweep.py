@@ -28,7 +28,7 @@ SAMPLE  = re.compile(r"_wl_([0-9.]+)_sample_(\d+)$")
 MINIMUM_SEGMENT = 0.5   # um, shortest segment swept
 
 # Mid-code rail voltages of the core at each corner (ladder bench, code 32)
-RAILS   = {"tt": 0.33, "ss_cold": 0.27, "ff_hot": 0.38}
+RAILS   = {"tt": 0.47, "ss_cold": 0.39, "ff_hot": 0.56}
 
 
 def numbers(text):
@@ -48,6 +48,30 @@ def figures_of(text):
         return None
 
 
+def parse_stdout(text, corner):
+    """Figures of signoff sim's summary lines at one corner, keyed by W/L."""
+    rows = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1) != corner:
+            continue
+        at = dict(word.split("=") for word in match.group(2).split())
+        pairs = [pair.split("=", 1) for pair in match.group(3).replace(" ", "").split(",")]
+        text = "\n".join(f"{pair[0]} = {pair[1]}" for pair in pairs if len(pair) == 2)
+        rows[float(at["wl"])] = {0: figures_of(text)}
+    return rows
+
+
+def read_samples(folder, corner):
+    """Figures of every seed's log under a signoff sim folder, keyed by W/L, then seed."""
+    rows = {}
+    for log in sorted(Path(folder, "spec", BENCH).glob(f"{corner}_*_sample_*/run.log")):
+        match = SAMPLE.search(log.parent.name)
+        if match:
+            rows.setdefault(float(match.group(1)), {})[int(match.group(2))] = figures_of(log.read_text())
+    return rows
+
+
 def simulate(corner, length, ratios, stack, rail, out, jobs, samples):
     """Figures keyed by W/L, then by sample (0 without mismatch)."""
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(samples),
@@ -56,25 +80,18 @@ def simulate(corner, length, ratios, stack, rail, out, jobs, samples):
                "--at", f"stack={stack}", "--at", f"rail={rail}"]
     finished = subprocess.run(command, capture_output=True, text=True)
     rows = {ratio: {} for ratio in ratios}
-
-    if samples == 0:
-        for line in finished.stdout.splitlines():
-            match = LINE.match(line)
-            if not match or match.group(1) != corner:
-                continue
-            at = dict(word.split("=") for word in match.group(2).split())
-            pairs = [pair.split("=", 1) for pair in match.group(3).replace(" ", "").split(",")]
-            text = "\n".join(f"{pair[0]} = {pair[1]}" for pair in pairs if len(pair) == 2)
-            rows.setdefault(float(at["wl"]), {})[0] = figures_of(text)
-    else:
-        for log in sorted(Path(out, "spec", BENCH).glob(f"{corner}_*_sample_*/run.log")):
-            match = SAMPLE.search(log.parent.name)
-            if match:
-                rows.setdefault(float(match.group(1)), {})[int(match.group(2))] = figures_of(log.read_text())
-
+    rows.update(parse_stdout(finished.stdout, corner) if samples == 0 else read_samples(out, corner))
     if finished.returncode != 0 and not any(rows.values()):
         sys.exit(f"unit_sweep: signoff sim failed at {corner}, L {length}, stack {stack}:\n{finished.stderr}")
     return rows
+
+
+def worst(results):
+    """Largest DNL and INL maxima and smallest minima over seeds' Linearity results."""
+    if not results:
+        raise SweepError("no seeds")
+    return (max(r.dnl_max for r in results), min(r.dnl_min for r in results),
+            max(r.inl_max for r in results), min(r.inl_min for r in results))
 
 
 def evaluate(row):
@@ -139,11 +156,10 @@ def mismatch(arguments):
                     failed += 1
                     continue
                 errors = np.array([errors for errors, _ in results])
+                dnl_max, dnl_min, inl_max, inl_min = worst([result for _, result in results])
                 print(f"| {corner} | {stack} | {length:g} | {ratio:g} | {rail:g} | {len(results)} "
                       f"| {errors[:, 5].std(ddof=1):.3f} | {errors[:, 4].std(ddof=1):.3f} "
-                      f"| {max(r.dnl_max for _, r in results):+.3f} | {min(r.dnl_min for _, r in results):+.3f} "
-                      f"| {max(r.inl_max for _, r in results):+.3f} | {min(r.inl_min for _, r in results):+.3f} |",
-                      flush=True)
+                      f"| {dnl_max:+.3f} | {dnl_min:+.3f} | {inl_max:+.3f} | {inl_min:+.3f} |", flush=True)
     return failed
 
 

@@ -21,3 +21,6 @@ over corners like the ladder itself. The settle bench then gave 0.71 us (tt),
 0.62 us (ss_cold) and 0.81 us (ff_hot) for the worst change. DNL at the three
 corners did not move by more than 0.02 LSB, and every threshold moves up by
 the same 0.05 LSB, which the endpoint fit removes from INL.
+
+The keep-alive was rebuilt as six 0.42/16.8 segments in series when the
+ladder moved to stacked units (note "Keep-alive leg without a model bin").
