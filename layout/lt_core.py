@@ -54,17 +54,42 @@ def read_subcircuits(path, cells):
     return cells
 
 
+def chain(cell):
+    """Length of a cell that is one series stack from its first port to its
+    third, every device alike and on one gate and body, or None."""
+    devices = cell["devices"]
+    ports = cell["ports"]
+    if len(ports) != 4 or not devices or any(len(pins) != 4 for _, pins, _, _ in devices):
+        return None
+    first = devices[0]
+    if any(model != first[2] or sizes.get("w") != first[3].get("w") or sizes.get("l") != first[3].get("l")
+           or pins[1] != ports[1] or pins[3] != ports[3] for _, pins, model, sizes in devices):
+        return None
+    net = ports[0]
+    for _, (drain, _, source, _), _, _ in devices:
+        if drain != net or source in ports[:2] + ports[3:]:
+            return None
+        net = source
+    return len(devices) if net == ports[2] else None
+
+
 def flatten(cells, name, nets, prefix=""):
     devices = {}
     mapping = dict(zip(cells[name]["ports"], nets))
     for instance, pins, model, sizes in cells[name]["devices"]:
         local = [mapping.get(pin, f"{prefix}{pin}") for pin in pins]
-        if model in cells:
+        if model in cells and chain(cells[model]):
+            _, _, first, first_sizes = cells[model]["devices"][0]
+            drain, gate, source, body = local
+            devices[prefix + instance] = dict(model=first, d=drain, g=gate, s=source, b=body,
+                                              w=float(first_sizes["w"]), l=float(first_sizes["l"]),
+                                              stack=chain(cells[model]))
+        elif model in cells:
             devices.update(flatten(cells, model, local, f"{prefix}{instance}."))
         elif model.startswith("sky130_fd_pr__"):
             drain, gate, source, body = local
             devices[prefix + instance] = dict(model=model, d=drain, g=gate, s=source, b=body,
-                                              w=float(sizes["w"]), l=float(sizes["l"]))
+                                              w=float(sizes["w"]), l=float(sizes["l"]), stack=1)
         else:
             sys.exit(f"lt_core.py: {instance} uses unknown model {model}")
     return devices
@@ -79,16 +104,54 @@ def cell_name(model, width, length, fingers):
     return f"lt_{short}_w{round(width * 1000)}_l{round(length * 1000)}_f{fingers}"
 
 
+def strip_inner(path):
+    """Make a drawn multi-finger device a series stack: the inner source and
+    drain stripes lose their contacts and keep bare diffusion."""
+    text = path.read_text().splitlines()
+    layer = None
+    boxes = []
+    for line in text:
+        if line.startswith("<< "):
+            layer = line[3:-3]
+        elif line.startswith("rect "):
+            boxes.append((layer, tuple(int(v) for v in line.split()[1:5])))
+    stripes = sorted(box for layer, box in boxes if layer in ("ndiffc", "pdiffc"))
+    inner = stripes[1:-1]
+    diffusion = {"ndiffc": "ndiff", "pdiffc": "pdiff"}
+
+    def inside(box):
+        return any(box[0] >= x1 - 12 and box[2] <= x2 + 12 and box[1] >= y1 - 20 and box[3] <= y2 + 20
+                   for x1, y1, x2, y2 in inner)
+
+    kept = {}
+    for layer, box in boxes:
+        if layer in diffusion and box in inner:
+            layer = diffusion[layer]
+        elif layer in ("locali", "viali", "metal1") and inside(box):
+            continue
+        kept.setdefault(layer, []).append(box)
+    head = [line for line in text[:4]]
+    body = []
+    for layer, layer_boxes in kept.items():
+        body.append(f"<< {layer} >>")
+        body += [f"rect {x1} {y1} {x2} {y2}" for x1, y1, x2, y2 in layer_boxes]
+    tail = text[text.index("<< properties >>"):] if "<< properties >>" in text else ["<< end >>"]
+    path.write_text("\n".join(head + body + tail) + "\n")
+
+
 def draw_devices(kinds, folder):
     script = ["proc draw {name type params} {",
               "  load $name -silent", "  box 0 0 0 0",
               "  set p [sky130::${type}_defaults]",
               "  foreach {k v} $params { dict set p $k $v }",
               "  sky130::${type}_draw $p", "  save $name", "}"]
-    for name, (model, width, length, fingers) in sorted(kinds.items()):
+    for name, (model, width, length, fingers, _) in sorted(kinds.items()):
         script.append(f"draw {name} {model} {{w {width} l {length} nf {fingers} "
                       f"botc 0 viagb 100}}")
     run_magic(folder, "devices.tcl", script)
+    for name, (*_, stacked) in kinds.items():
+        if stacked:
+            strip_inner(folder / f"{name}.mag")
 
 
 def read_device(path):
@@ -127,12 +190,14 @@ def dummy_of(device):
     return dict(device, d=rail, g=rail, s=rail)
 
 
-def centroid_row(names, devices):
-    """First halves in order, then second halves mirrored, with dummies at both ends."""
-    first = [(name, 0) for name in names]
-    second = [(name, 1) for name in reversed(names)]
-    end = ("dummy:" + names[0], 0)
-    return [end] + first + second + [end]
+def centroid_rows(names):
+    """First halves of the units in order on one row, second halves in the
+    reverse order on the next, so every unit has its centroid at the middle of
+    the pair. Dummies close both ends of each row."""
+    end = (f"dummy:{names[0]}.xa", 0)
+    first = [(f"{name}.xa", 0) for name in names]
+    second = [(f"{name}.xb", 0) for name in reversed(names)]
+    return [end] + first + [end], [end] + second + [end]
 
 
 def plan_rows(devices):
@@ -154,8 +219,10 @@ def plan_rows(devices):
                     mirror["3"][b], mirror["2"][b], mirror["1"][b]]
     cascodes = ["xmir.xc1", "xmir.xc2", "xmir.xc3"]
 
+    ladder_a, ladder_b = centroid_rows(ladder)
     rows = [
-        ("ladder", centroid_row(ladder, devices)),
+        ("ladder_a", ladder_a),
+        ("ladder_b", ladder_b),
         ("steering", [(name, 0) for name in switches] + [("xlad.xk", 0)]
          + [("xcas.xc1", 0), ("xcas.xc2", 0), ("xcas.xc2", 1), ("xcas.xc1", 1)]),
         ("drivers_n", [(name, 0) for name in drivers]),
@@ -240,10 +307,21 @@ def build(folder):
     # device cells
     kinds = {}
     shape = {}
+    dummy_shape = {}
     for name, device in devices.items():
-        width, fingers = halves(device, 2 if name in split else 1)
-        kind = cell_name(device["model"], width, device["l"], fingers)
-        kinds[kind] = (device["model"], round(width, 3), device["l"], fingers)
+        if device["stack"] > 1:
+            if name in split:
+                sys.exit(f"lt_core.py: stack {name} cannot be split")
+            # a dummy keeps every contact, so all its fingers short to the rail
+            plain = cell_name(device["model"], device["w"], device["l"], device["stack"])
+            kinds[plain] = (device["model"], device["w"], device["l"], device["stack"], False)
+            dummy_shape[name] = plain
+            kind = plain + "_stack"
+            kinds[kind] = (device["model"], device["w"], device["l"], device["stack"], True)
+        else:
+            width, fingers = halves(device, 2 if name in split else 1)
+            kind = cell_name(device["model"], width, device["l"], fingers)
+            kinds[kind] = (device["model"], round(width, 3), device["l"], fingers, False)
         shape[name] = kind
     draw_devices(kinds, folder)
     geometry = {kind: read_device(folder / f"{kind}.mag") for kind in kinds}
@@ -261,8 +339,12 @@ def build(folder):
         strap = None
         for name, part in row:
             real = name.split(":")[-1]
-            device = dummy_of(devices[real]) if name.startswith("dummy:") else devices[real]
-            kind = shape[real]
+            if name.startswith("dummy:"):
+                device = dummy_of(devices[real])
+                kind = dummy_shape.get(real, shape[real])
+            else:
+                device = devices[real]
+                kind = shape[real]
             shape_box = geometry[kind]
             x1, y1, x2, y2 = shape_box["box"]
             ring_low, ring_high = shape_box["ring"]
