@@ -19,6 +19,7 @@ M3_WIDTH, M4_WIDTH = 60, 60
 TRACK_PITCH = 140
 SPINE_PITCH = 140
 ROW_GAP = 200
+WELL_GAP = 300
 FINGER_MAX = 10 * UM
 
 PORTS = ["VDD", "VSS", "VG", "VCN", "VBP", "D0", "D1", "D2", "D3", "D4", "D5",
@@ -167,11 +168,12 @@ def read_device(path):
     pads = sorted(layers["polycont"])
     ring_bottom = min(box[1] for box in layers["metal1"])
     ring_top = max(box[3] for box in layers["metal1"] if box[1] <= ring_bottom + 50)
+    ring_left = min(box[0] for box in layers["metal1"] if box[1] <= ring_bottom + 50)
     return dict(box=(min(b[0] for b in every), min(b[1] for b in every),
                      max(b[2] for b in every), max(b[3] for b in every)),
                 stripes=[((b[0] + b[2]) // 2, b[1], b[3]) for b in stripes],
                 pads=[(b[0], b[1], b[2], b[3]) for b in pads],
-                ring=(ring_bottom, ring_top))
+                ring=(ring_bottom, ring_top), ring_left=ring_left)
 
 
 # ------------------------------------------------------------------------------
@@ -228,8 +230,8 @@ def plan_rows(devices):
         ("drivers_n", [(name, 0) for name in drivers]),
         ("drivers_p", [(name, 0) for name in drivers_p]),
         ("mirror", [("dummy:" + fingers[0], 0)] + [(name, 0) for name in fingers]
-         + [(name, 0) for name in cascodes] + [(name, 1) for name in reversed(cascodes)]
          + [("dummy:" + fingers[0], 0)]),
+        ("cascodes_p", [(name, 0) for name in cascodes] + [(name, 1) for name in reversed(cascodes)]),
     ]
     split = {name for _, row in rows for name, part in row if part == 1}
     placed = {name.split(":")[-1] for _, row in rows for name, _ in row if not name.startswith("dummy:")}
@@ -337,6 +339,9 @@ def build(folder):
         pins = []
         top = y
         strap = None
+        # A row whose bodies are not the rails puts every device in its own
+        # well, spaced apart, with its ring strapped to its source stripe.
+        own_wells = any(devices[name.split(":")[-1]]["b"] not in ("VDD", "VSS") for name, _ in row)
         for name, part in row:
             real = name.split(":")[-1]
             if name.startswith("dummy:"):
@@ -362,13 +367,20 @@ def build(folder):
                         pads[-1][2] + dx + 12, pads[0][3] + dy + 6)
             gate_x = (pads[0][0] + pads[0][2]) // 2 + dx
             pins.append((tag, "g", device["g"], (gate_x, pads[0][3] + dy + 6, None)))
+            if own_wells:
+                if device["b"] != device["s"]:
+                    sys.exit(f"lt_core.py: {real} in its own well needs its body on its source")
+                sx, sy1, _ = shape_box["stripes"][0]
+                layout.rect("metal1", sx + dx - 16, strap[0], sx + dx + 16, sy1 + dy + 10)
+                x += WELL_GAP
             x += x2 - x1
         right = x
 
         # ring strap and its tap on the left
-        rail = "VSS" if row_name not in ("drivers_p", "mirror") else "VDD"
-        layout.rect("metal1", left - 200, strap[0], right, strap[1])
-        pins.append((f"{row_name}/tap", "sd", rail, (left - 120, strap[0], strap[1])))
+        if not own_wells:
+            rail = "VDD" if row_name in ("drivers_p", "mirror", "cascodes_p") else "VSS"
+            layout.rect("metal1", left - 200, strap[0], right, strap[1])
+            pins.append((f"{row_name}/tap", "sd", rail, (left - 120, strap[0], strap[1])))
 
         # channel above the row
         order = track_order(pins)
