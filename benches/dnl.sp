@@ -51,17 +51,20 @@ xload trip vdd bench_load
 * ------------------------------------------------------------------------------
 * Ramp each code upward through its rising trip point
 * ------------------------------------------------------------------------------
-* Each ramp starts from an operating point 25 mV plus 6 % under the ideal
-* threshold, below the falling trip point even with the mirror's ratio
-* mismatch, so the latch starts low, and ends as far above. A DC sweep would
-* not do: in the kit's compatibility mode every point restarts from gmin
-* stepping and forgets the latch state. At 5 mV/us the comparator delay moves
-* every trip point by about the same 0.5 mV, which DNL does not see.
+* An operating point at each code gives VTH, and the ramp runs from 18 mV
+* under it to 22 mV over it. The start lies below the falling trip point even
+* at four sigma of comparator offset and the largest hysteresis, so the latch
+* starts low. Centring on the part's own VTH keeps the ramp short whatever
+* the gain error. A DC sweep would not do: in the kit's compatibility mode
+* every point restarts from gmin stepping and forgets the latch state. At
+* 5 mV/us the comparator delay moves every trip point by about the same
+* 0.5 mV, which DNL does not see.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save sense trip xdut.vth
 let code = 0
 while code < 64
   let bit0 = code - 2*floor(code/2)
@@ -76,12 +79,16 @@ while code < 64
   alter vb3 dc = $&bit3
   alter vb4 dc = $&bit4
   alter vb5 dc = $&bit5
-  let base = code*0.0078125
-  let window = 0.025 + 0.06*base
-  let tstop = 1u + 2*window/5k
+  alter vbase dc = 0
+  alter vwin dc = 0.1
+  op
+  let vth_op = v(xdut.vth)
+  setplot const
+  let base = op1.vth_op + 0.002
+  destroy op1
+  let tstop = 1u + 0.04/5k
   alter vbase dc = $&base
-  alter vwin dc = $&window
-  save sense trip
+  alter vwin dc = 0.02
   tran 20n $&tstop 1u 50n
   set name = "$&code"
   if code < 10
