@@ -19,3 +19,14 @@ Each code's ramp now runs from 25 mV plus 6 % of the ideal threshold below it
 to as far above, at a fixed 5 mV/us, so every code sees the same comparator
 delay. The next 40-sample run at ss_cold (another draw of seeds) and the CI
 run both gave a figure for every sample.
+
+## Later change
+
+With the stacked ladder units the whole circuit holds about ten times as many
+transistors, and the dnl bench took 4 to 5 minutes a run at tt in place of
+55 s. Each code now starts with an operating point, and its ramp runs from
+18 mV under that code's own VTH to 22 mV over it, so the window no longer
+grows with the gain error. A run at tt (`signoff sim signoff/laddertrip.toml
+dnl --corner tt --samples 0`, extracted core) gave the same figures within
+0.02 LSB as the wide window. The bench still fails a ladder whose MSB leg has
+two units: DNL +21.1 LSB at tt on the schematic.
