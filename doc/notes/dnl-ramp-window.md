@@ -28,5 +28,5 @@ transistors, and the dnl bench took 4 to 5 minutes a run at tt in place of
 18 mV under that code's own VTH to 22 mV over it, so the window no longer
 grows with the gain error. A run at tt (`signoff sim signoff/laddertrip.toml
 dnl --corner tt --samples 0`, extracted core) gave the same figures within
-0.02 LSB as the wide window. The bench still fails a ladder whose MSB leg has
+0.03 LSB as the wide window. The bench still fails a ladder whose MSB leg has
 two units: DNL +21.1 LSB at tt on the schematic.
