@@ -45,8 +45,9 @@ rsense sense inp   10k
 
 vhd    hdin  0     {hd*vdd}
 xhd    hdin  0 0 vdd vdd hyst sky130_fd_sc_hd__buf_2
+xrdy   vdd   0 0 vdd vdd rdy  sky130_fd_sc_hd__buf_2
 
-xdut   vdd 0 inp inn vtail hyst out lt_comp
+xdut   vdd 0 inp inn vtail hyst rdy out lt_comp
 xload  out 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
 
 .control

@@ -9,6 +9,7 @@
 .include lt_rth.spice
 .include lt_comp.spice
 .include lt_tmux.spice
+.include lt_start.spice
 
 .subckt laddertrip VDD VSS IREF SENSE D0 D1 D2 D3 D4 D5 HYST_DIS ATB_EN ATB TRIP
 
@@ -23,8 +24,9 @@ xlad  VDD VSS IREF D0 D1 D2 D3 D4 D5 IO1 IO2        lt_ladder
 xcas  VSS VCN IO1 IO2 X1 X2                         lt_cascode
 xmir  VDD VBP X1 X1 X2 VTH                          lt_mirror
 xrth  VTH VSS                                       lt_rth
-xcmp  VDD VSS SENSE VTH VTAIL HYST_DIS TRIP         lt_comp
+xcmp  VDD VSS SENSE VTH VTAIL HYST_DIS READY TRIP   lt_comp
 xmux  VDD VSS VTH ATB ATB_EN                        lt_tmux
+xst   VDD VSS IREF VTAIL READY                      lt_start
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -43,5 +45,6 @@ cw_x2    X2    VSS 20f
 cw_vth   VTH   VSS 40f
 cw_sense SENSE VSS 20f
 cw_trip  TRIP  VSS 20f
+cw_ready READY VSS 20f
 
 .ends laddertrip

@@ -2,7 +2,7 @@
 * lt_comp.spice  continuous-time comparator with switchable hysteresis
 * ==============================================================================
 
-.subckt lt_comp VDD VSS INP INN VTAIL HYST_DIS OUT
+.subckt lt_comp VDD VSS INP INN VTAIL HYST_DIS READY OUT
 
 * ------------------------------------------------------------------------------
 * Input stage
@@ -71,9 +71,22 @@ xmb  z       yb       VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5    l=6      ad=
 xla  za      za       VDD  VDD sky130_fd_pr__pfet_01v8     w=2      l=2      ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlb  z       za       VDD  VDD sky130_fd_pr__pfet_01v8     w=2      l=2      ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output inverter
+* Output inverter. Long devices keep the crossing current under 2 uA at every
+* corner, because z rests mid-rail when SENSE sits at the threshold with
+* HYST_DIS high.
 
-xop  OUT     z        VDD  VDD sky130_fd_pr__pfet_01v8     w=2      l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58
-xon  OUT     z        VSS  VSS sky130_fd_pr__nfet_01v8     w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xop  OUT     z        VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=1      ad=0.12 as=0.12 pd=1.42 ps=1.42
+xon  OUT     z        VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=4      ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Power-up hold
+* ------------------------------------------------------------------------------
+* While READY is low, yb is held at VSS, which sets the latch on its untripped
+* side, and z is pulled to VDD, so OUT stays low even with no bias at all.
+
+xrp  hold    READY    VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84   l=0.15   ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrn  hold    READY    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=0.15   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhy  yb      hold     VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=0.5    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhz  z       READY    VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=0.5    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends lt_comp

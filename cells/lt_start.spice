@@ -1,0 +1,63 @@
+* ==============================================================================
+* lt_start.spice  start-up helper and power-up hold of TRIP
+* ==============================================================================
+
+.subckt lt_start VDD VSS VG VTAIL READY
+
+* ------------------------------------------------------------------------------
+* Bias detectors
+* ------------------------------------------------------------------------------
+* Each detector is an nfet_01v8 20/5 at VG, which sinks 0.7 to 1.0 uA once the
+* bias has formed, against pfet_01v8 0.42/20 in series with their gates at VSS,
+* four for det_a and two for det_b. The pull-ups need no bias, so both stay
+* high with IREF absent. det_a falls at 10 to 25 % of the final VG current and
+* det_b, with twice the pull-up, at 20 to 45 %.
+
+xna  det_a   VG      VSS  VSS sky130_fd_pr__nfet_01v8     w=20     l=5      ad=5.8   as=5.8   pd=40.6  ps=40.6
+xpa1 det_a   VSS     pa1  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpa2 pa1     VSS     pa2  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpa3 pa2     VSS     pa3  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpa4 pa3     VSS     VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+xnb  det_b   VG      VSS  VSS sky130_fd_pr__nfet_01v8     w=20     l=5      ad=5.8   as=5.8   pd=40.6  ps=40.6
+xpb1 det_b   VSS     pb1  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpb2 pb1     VSS     VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Injector
+* ------------------------------------------------------------------------------
+* A follower from VDD charges the VG line while det_a is high. It backs off as
+* VG reaches det_a's threshold, well below the final VG, and is off once IREF
+* carries VG on. With IREF absent it holds VG near det_a's threshold, where
+* det_b stays high.
+
+xinj VDD     det_a   VG   VSS sky130_fd_pr__nfet_01v8     w=4      l=1      ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ------------------------------------------------------------------------------
+* Hold timer
+* ------------------------------------------------------------------------------
+* Once det_b falls, a VTAIL copy charges 2.6 pF, so READY rises 16 to 18.5 us
+* later. The threshold at the top code needs up to 17 us after VDD passes 90 %
+* to settle to 0.5 LSB (ss_cold), because IREF alone supplies the ladder's
+* channel charge once det_a has fallen. The feedback device snaps the timer
+* node to VDD at the inverter's threshold, and det_b high empties it at once.
+
+xit  tm      VTAIL   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=16     ad=0.12  as=0.12  pd=1.42  ps=1.42
+xdis tm      det_b   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=0.5    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xct1 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
+xct2 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
+xct3 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
+xct4 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
+xct5 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
+xfb  tm      tmb     VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=2      ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Output
+* ------------------------------------------------------------------------------
+
+xi1p tmb     tm      VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=1      ad=0.12  as=0.12  pd=1.42  ps=1.42
+xi1n tmb     tm      VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=1      ad=0.12  as=0.12  pd=1.42  ps=1.42
+xi2p READY   tmb     VDD  VDD sky130_fd_pr__pfet_01v8     w=0.84   l=0.15   ad=0.24  as=0.24  pd=2.26  ps=2.26
+xi2n READY   tmb     VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=0.15   ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+.ends lt_start
