@@ -1,4 +1,4 @@
-supply bench: idle current at codes 0 and 63, TRIP high and low
+supply bench: idle current at codes 0 and 63, and its peak through the threshold
 * ==============================================================================
 * supply.sp  VDD pin plus reference current, from a transient
 * ==============================================================================
@@ -8,6 +8,7 @@ supply bench: idle current at codes 0 and 63, TRIP high and low
 .include include/pins.sp
 
 .param vdd=1.8
+.csparam vdd_c={vdd}
 
 * The IP and the reference copy draw from vdd; bench drivers and the load have
 * their own supply so that only the IP is counted.
@@ -15,38 +16,67 @@ vdd   vdd  0 {vdd}
 vddb  vddb 0 {vdd}
 xiref vdd iref bench_iref
 
-vsense sin 0 0
-rsense sin sense 10k
+* SENSE is a DC level. The sweeps add a 12 mV ramp from 30 us to 150 us, after
+* the idle states have ended.
+vsense sin   0     0
+vsweep sweep sin   pwl(0 0 30u 0 150u 12m)
+rsense sweep sense 10k
 
-vcode cb 0 0
-ecode code 0 cb 0 {vdd}
-xd0 code d0 vddb bench_drive
-xd1 code d1 vddb bench_drive
-xd2 code d2 vddb bench_drive
-xd3 code d3 vddb bench_drive
-xd4 code d4 vddb bench_drive
-xd5 code d5 vddb bench_drive
-xhy 0 hyst vddb bench_drive
+* ------------------------------------------------------------------------------
+* Code and HYST_DIS pins, each a 0 or 1 scaled to the supply
+* ------------------------------------------------------------------------------
+
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
+vbh bh 0 0
+eb0 e0 0 b0 0 {vdd}
+eb1 e1 0 b1 0 {vdd}
+eb2 e2 0 b2 0 {vdd}
+eb3 e3 0 b3 0 {vdd}
+eb4 e4 0 b4 0 {vdd}
+eb5 e5 0 b5 0 {vdd}
+ebh eh 0 bh 0 {vdd}
+xd0 e0 d0 vddb bench_drive
+xd1 e1 d1 vddb bench_drive
+xd2 e2 d2 vddb bench_drive
+xd3 e3 d3 vddb bench_drive
+xd4 e4 d4 vddb bench_drive
+xd5 e5 d5 vddb bench_drive
+xhy eh hyst vddb bench_drive
 xab 0 atben vddb bench_drive
 ratb atb 0 10Meg
 
 xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip laddertrip
 xload trip vddb bench_load
 
+.control
+set num_threads=1
+set ok = 1
+let half = vdd_c/2
+let worst = 0
+let inject_max = 0
+
 * ------------------------------------------------------------------------------
 * Four idle states, averaged over the last 5 us of 30 us each
 * ------------------------------------------------------------------------------
+* The injector current of lt_start is taken over the same window.
 
-.control
-set num_threads=1
-let worst = 0
 let case = 0
 while case < 4
-  if case < 2
-    alter vcode dc = 0
-  else
-    alter vcode dc = 1
+  let bit = 0
+  if case > 1
+    let bit = 1
   end
+  alter vb0 dc = $&bit
+  alter vb1 dc = $&bit
+  alter vb2 dc = $&bit
+  alter vb3 dc = $&bit
+  alter vb4 dc = $&bit
+  alter vb5 dc = $&bit
   if case = 0
     alter vsense dc = 0.1
   end
@@ -59,18 +89,79 @@ while case < 4
   if case = 3
     alter vsense dc = 0.3
   end
-  save vdd#branch trip
+  save vdd#branch trip @m.xdut.xst.xinj.msky130_fd_pr__nfet_01v8[id]
   tran 50n 30u 0 100n
+  let inject = @m.xdut.xst.xinj.msky130_fd_pr__nfet_01v8[id]
   meas tran idd avg vdd#branch from=25u to=30u
   meas tran tripv avg v(trip) from=25u to=30u
+  meas tran inj avg inject from=25u to=30u
   let ua = -idd*1e6
-  echo "case $&case: $&ua uA, TRIP $&tripv V"
+  let na = inj*1e9
+  echo "case $&case: $&ua uA, TRIP $&tripv V, injector $&na nA"
   if ua > worst
     let worst = ua
+  end
+  if abs(na) > inject_max
+    let inject_max = abs(na)
   end
   destroy tran1
   let case = case + 1
 end
-echo "idd_ua = $&worst"
+
+* ------------------------------------------------------------------------------
+* HYST_DIS high, SENSE swept through the threshold at codes 32 and 63
+* ------------------------------------------------------------------------------
+* With HYST_DIS high and SENSE at DC, TRIP can rest mid-rail. SENSE therefore
+* ramps from 4 mV below to 8 mV above code x 7.8125 mV in 120 us, which covers
+* every corner's threshold (1 to 3 mV above the ideal one). The peak is taken
+* over the ramp, and TRIP must cross mid-rail there, or the peak was missed.
+* The 50 ns step holds the ramp to 5 uV a point.
+
+alter vbh dc = 1
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+alter vb4 dc = 0
+alter vb5 dc = 1
+let peak = 0
+foreach c 32 63
+  if $c = 63
+    alter vb0 dc = 1
+    alter vb1 dc = 1
+    alter vb2 dc = 1
+    alter vb3 dc = 1
+    alter vb4 dc = 1
+  end
+  let base = $c*0.0078125 - 0.004
+  let top = $c*0.0078125 + 0.008
+  alter vsense dc = $&base
+  save vdd#branch trip
+  tran 50n 150u 0 50n
+  let idd = -vdd#branch*1e6
+  meas tran sweep_rest avg idd from=25u to=30u
+  meas tran sweep_peak max idd from=30u to=150u
+  let crossed = -1
+  meas tran crossed when v(trip)=$&half cross=1 from=30u to=150u
+  if crossed < 0
+    echo "error: code $c: TRIP never crosses mid-rail in the sweep"
+    set ok = 0
+  end
+  let sense_mv = 1e3*(base + 0.012*(crossed - 30u)/120u)
+  echo "code $c, HYST_DIS high: $&sweep_rest uA before the sweep, peak $&sweep_peak uA, TRIP at mid-rail with SENSE $&sense_mv mV"
+  if sweep_peak > peak
+    let peak = sweep_peak
+  end
+  destroy tran1
+end
+if peak > worst
+  let worst = peak
+end
+
+if $ok = 1
+  echo "idd_ua = $&worst"
+  echo "sweep_peak_ua = $&peak"
+  echo "inject_na = $&inject_max"
+end
 .endc
 .end
