@@ -1,29 +1,34 @@
-settle bench: threshold settling after normal-mode code changes
+settle bench: threshold settling and TRIP's decision after code changes
 * ==============================================================================
-* settle.sp  threshold settling to 0.25 LSB after a code change
+* settle.sp  threshold settling and test-mode decision time
 * ==============================================================================
 
-.include ../cells/lt_bias.spice
-.include ../cells/lt_ladder.spice
-.include ../cells/lt_cascode.spice
-.include ../cells/lt_mirror.spice
-.include ../cells/lt_rth.spice
+.include ../cells/laddertrip.spice
 .include include/iref.sp
 .include include/pins.sp
 
 .param vdd=1.8
-.param from=0 to=1
+.param k0=0 k1=1 k2=1 k3=1 k4=1 k5=1
+.param s1=0 s2=0
+.func bit(k, i) {floor(k/pow(2, i)) - 2*floor(k/pow(2, i + 1))}
+.csparam vdd_c={vdd}
 
 vdd   vdd 0 {vdd}
 xiref vdd iref bench_iref
 
-* Each code pin steps 20 us into the run, after the start-up of the bias
-vd0 e0 0 pwl(0 {vdd*(from-2*floor(from/2))} 20u {vdd*(from-2*floor(from/2))} 20.003u {vdd*(to-2*floor(to/2))})
-vd1 e1 0 pwl(0 {vdd*(floor(from/2)-2*floor(from/4))} 20u {vdd*(floor(from/2)-2*floor(from/4))} 20.003u {vdd*(floor(to/2)-2*floor(to/4))})
-vd2 e2 0 pwl(0 {vdd*(floor(from/4)-2*floor(from/8))} 20u {vdd*(floor(from/4)-2*floor(from/8))} 20.003u {vdd*(floor(to/4)-2*floor(to/8))})
-vd3 e3 0 pwl(0 {vdd*(floor(from/8)-2*floor(from/16))} 20u {vdd*(floor(from/8)-2*floor(from/16))} 20.003u {vdd*(floor(to/8)-2*floor(to/16))})
-vd4 e4 0 pwl(0 {vdd*(floor(from/16)-2*floor(from/32))} 20u {vdd*(floor(from/16)-2*floor(from/32))} 20.003u {vdd*(floor(to/16)-2*floor(to/32))})
-vd5 e5 0 pwl(0 {vdd*floor(from/32)} 20u {vdd*floor(from/32)} 20.003u {vdd*floor(to/32)})
+* ------------------------------------------------------------------------------
+* Code pins
+* ------------------------------------------------------------------------------
+* The run starts from the operating point, where the bias has formed and
+* READY is high. The code is k0 until 10 us and then k1 to k5 for 6 us each.
+* Edges are 3 ns.
+
+vd0 e0 0 pwl(0 {vdd*bit(k0,0)} 10u {vdd*bit(k0,0)} 10.003u {vdd*bit(k1,0)} 16u {vdd*bit(k1,0)} 16.003u {vdd*bit(k2,0)} 22u {vdd*bit(k2,0)} 22.003u {vdd*bit(k3,0)} 28u {vdd*bit(k3,0)} 28.003u {vdd*bit(k4,0)} 34u {vdd*bit(k4,0)} 34.003u {vdd*bit(k5,0)})
+vd1 e1 0 pwl(0 {vdd*bit(k0,1)} 10u {vdd*bit(k0,1)} 10.003u {vdd*bit(k1,1)} 16u {vdd*bit(k1,1)} 16.003u {vdd*bit(k2,1)} 22u {vdd*bit(k2,1)} 22.003u {vdd*bit(k3,1)} 28u {vdd*bit(k3,1)} 28.003u {vdd*bit(k4,1)} 34u {vdd*bit(k4,1)} 34.003u {vdd*bit(k5,1)})
+vd2 e2 0 pwl(0 {vdd*bit(k0,2)} 10u {vdd*bit(k0,2)} 10.003u {vdd*bit(k1,2)} 16u {vdd*bit(k1,2)} 16.003u {vdd*bit(k2,2)} 22u {vdd*bit(k2,2)} 22.003u {vdd*bit(k3,2)} 28u {vdd*bit(k3,2)} 28.003u {vdd*bit(k4,2)} 34u {vdd*bit(k4,2)} 34.003u {vdd*bit(k5,2)})
+vd3 e3 0 pwl(0 {vdd*bit(k0,3)} 10u {vdd*bit(k0,3)} 10.003u {vdd*bit(k1,3)} 16u {vdd*bit(k1,3)} 16.003u {vdd*bit(k2,3)} 22u {vdd*bit(k2,3)} 22.003u {vdd*bit(k3,3)} 28u {vdd*bit(k3,3)} 28.003u {vdd*bit(k4,3)} 34u {vdd*bit(k4,3)} 34.003u {vdd*bit(k5,3)})
+vd4 e4 0 pwl(0 {vdd*bit(k0,4)} 10u {vdd*bit(k0,4)} 10.003u {vdd*bit(k1,4)} 16u {vdd*bit(k1,4)} 16.003u {vdd*bit(k2,4)} 22u {vdd*bit(k2,4)} 22.003u {vdd*bit(k3,4)} 28u {vdd*bit(k3,4)} 28.003u {vdd*bit(k4,4)} 34u {vdd*bit(k4,4)} 34.003u {vdd*bit(k5,4)})
+vd5 e5 0 pwl(0 {vdd*bit(k0,5)} 10u {vdd*bit(k0,5)} 10.003u {vdd*bit(k1,5)} 16u {vdd*bit(k1,5)} 16.003u {vdd*bit(k2,5)} 22u {vdd*bit(k2,5)} 22.003u {vdd*bit(k3,5)} 28u {vdd*bit(k3,5)} 28.003u {vdd*bit(k4,5)} 34u {vdd*bit(k4,5)} 34.003u {vdd*bit(k5,5)})
 xd0 e0 d0 vdd bench_drive
 xd1 e1 d1 vdd bench_drive
 xd2 e2 d2 vdd bench_drive
@@ -31,43 +36,180 @@ xd3 e3 d3 vdd bench_drive
 xd4 e4 d4 vdd bench_drive
 xd5 e5 d5 vdd bench_drive
 
-xbias vdd 0 iref iref vcn vbp vtail           lt_bias
-xlad  vdd 0 iref d0 d1 d2 d3 d4 d5 io1 io2    lt_ladder
-xcas  0 vcn io1 io2 x1 x2                     lt_cascode
-xmir  vdd vbp x1 x1 x2 vth                    lt_mirror
-xrth  vth 0                                   lt_rth
+* ------------------------------------------------------------------------------
+* SENSE, HYST_DIS high, ATB off
+* ------------------------------------------------------------------------------
+* SENSE is s1 until 19 us and s2 after, through the pin's 10 kOhm. vtrim is
+* swept alone for the trip point.
 
-* comparator input and wiring on the threshold node
-cvth vth 0 100f
+vsense sin  0    pwl(0 {s1} 19u {s1} 19.01u {s2})
+vtrim  sin2 sin  0
+rsense sin2 sense 10k
+
+xhy vdd hyst vdd bench_drive
+xab 0 atben vdd bench_drive
+ratb atb 0 10Meg
+
+xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip laddertrip
+xload trip vdd bench_load
+
+.control
+set num_threads=1
+set ok = 1
+let half = vdd_c/2
+let worst = 0
+let decide = 0
+let from_zero = 0
 
 * ------------------------------------------------------------------------------
 * Last exit from a 0.25 LSB band around the final threshold
 * ------------------------------------------------------------------------------
 * The changes into and out of the low codes are the slow ones, because the
-* mirror gate line then moves on a few hundred nA.
+* mirror gate line then moves on a few hundred nA. SENSE stays at 0 V.
 
-.control
-set num_threads=1
-let worst = 0
 * Each change is written as 100 x from + to
 foreach change 1 4 8 32 63 6300 3132 3231 800 100 102 201
   let from = floor($change/100)
   let to = $change - 100*from
-  alterparam from=$&from
-  alterparam to=$&to
+  alterparam k0=$&from
+  alterparam k1=$&to
+  alterparam k2=$&to
+  alterparam k3=$&to
+  alterparam k4=$&to
+  alterparam k5=$&to
+  alterparam s1=0
+  alterparam s2=0
   reset
-  save vth
-  tran 10n 40u 0 20n
-  let final = v(vth)[length(v(vth)) - 1]
-  let error = abs(v(vth) - final)
+  save xdut.vth
+  tran 10n 30u 0 20n
+  let final = v(xdut.vth)[length(v(xdut.vth)) - 1]
+  let error = abs(v(xdut.vth) - final)
+  let t_band = -1
   meas tran t_band when error=1.953125m fall=LAST
-  let settle_us = (t_band - 20u)*1e6
+  if t_band < 10u
+    echo "error: code $&from to $&to: no exit from the band after the change"
+    set ok = 0
+  end
+  let settle_us = (t_band - 10u)*1e6
   echo "code $&from to $&to: $&settle_us us"
   if settle_us > worst
     let worst = settle_us
   end
-  destroy tran1
+  destroy all
 end
-echo "settle_max_us = $&worst"
+
+* ------------------------------------------------------------------------------
+* TRIP's decision in test mode, codes 1, 2 and 8
+* ------------------------------------------------------------------------------
+* The trip point comes from a DC sweep at the code itself with HYST_DIS high,
+* where the comparator has one trip point for both edges. SENSE then sits
+* 1 or 4 mV above it for the change from 2c into c at 10 us (TRIP rises), and
+* below it for the change from 0 into c at 22 us (TRIP falls) and from 2c into
+* c at 34 us (TRIP stays low). The decision time is the last time TRIP was on
+* the wrong side of mid-rail, from the code edge. A window where TRIP starts on
+* its final side (the first two) or ends on the wrong one gives no figure.
+* The search enters codes 1, 2 and 8 only from 2c, so decide_max_us holds
+* those changes, and the change from 0 is printed on its own.
+
+foreach c 1 2 8
+  alterparam k0=$c
+  alterparam k1=$c
+  alterparam k2=$c
+  alterparam k3=$c
+  alterparam k4=$c
+  alterparam k5=$c
+  alterparam s1=0
+  alterparam s2=0
+  reset
+  save xdut.vth trip
+  op
+  let vth_dc = v(xdut.vth)
+  let vth_mv = 1e3*vth_dc
+  set vth_found = "$&vth_mv"
+  let lo = vth_dc - 0.006
+  let hi = vth_dc + 0.003
+  dc vtrim $&lo $&hi 0.1m
+  let trip_pt = -1
+  meas dc trip_pt when v(trip)=$&half cross=1
+  if trip_pt < 0
+    echo "error: code $c: no trip point in the DC sweep"
+    set ok = 0
+  end
+  let trip_mv = 1e3*trip_pt
+  echo "code $c: threshold $vth_found mV, trip point $&trip_mv mV with HYST_DIS high"
+  set trip_found = "$&trip_pt"
+  destroy all
+
+  foreach od 0.001 0.004
+    let double = 2*$c
+    let above = $trip_found + $od
+    let below = $trip_found - $od
+    alterparam k0=$&double
+    alterparam k1=$c
+    alterparam k2=0
+    alterparam k3=$c
+    alterparam k4=$&double
+    alterparam k5=$c
+    alterparam s1=$&above
+    alterparam s2=$&below
+    reset
+    save trip
+    tran 10n 40u 0 20n
+    let high = v(trip) gt half
+
+    * window 10 to 16 us, TRIP rises
+    meas tran h_start find high at=9.9u
+    meas tran h_end   find high at=15.9u
+    let t_rise = -1
+    meas tran t_rise when v(trip)=$&half cross=LAST from=10u to=16u
+    if h_start > 0.5 or h_end < 0.5 or t_rise < 0
+      echo "error: code $c, $od V: TRIP does not rise after the change from $&double"
+      set ok = 0
+    end
+
+    * window 22 to 28 us, TRIP falls
+    meas tran h_start find high at=21.9u
+    meas tran h_end   find high at=27.9u
+    let t_fall = -1
+    meas tran t_fall when v(trip)=$&half cross=LAST from=22u to=28u
+    if h_start < 0.5 or h_end > 0.5 or t_fall < 0
+      echo "error: code $c, $od V: TRIP does not fall after the change from 0"
+      set ok = 0
+    end
+
+    * window 34 to 40 us, TRIP stays low
+    meas tran h_end   find high at=39.9u
+    meas tran h_peak  max high from=34u to=40u
+    let t_stay = 34u
+    if h_peak > 0.5
+      meas tran t_stay when v(trip)=$&half cross=LAST from=34u to=40u
+    end
+    if h_end > 0.5
+      echo "error: code $c, $od V: TRIP ends high after the change from $&double"
+      set ok = 0
+    end
+
+    let d_rise = (t_rise - 10u)*1e6
+    let d_fall = (t_fall - 22u)*1e6
+    let d_stay = (t_stay - 34u)*1e6
+    echo "code $c, $od V: $&d_rise us rising from $&double, $&d_fall us falling from 0, $&d_stay us low from $&double"
+    if d_rise > decide
+      let decide = d_rise
+    end
+    if d_fall > from_zero
+      let from_zero = d_fall
+    end
+    if d_stay > decide
+      let decide = d_stay
+    end
+    destroy all
+  end
+end
+
+if $ok = 1
+  echo "settle_max_us = $&worst"
+  echo "decide_max_us = $&decide"
+  echo "decide_from_zero_us = $&from_zero"
+end
 .endc
 .end

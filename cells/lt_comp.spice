@@ -53,6 +53,15 @@ xsb  sb      hyst_en  VSS  VSS sky130_fd_pr__nfet_01v8     w=4      l=0.5    ad=
 xhp  hyst_en HYST_DIS VDD  VDD sky130_fd_pr__pfet_01v8     w=1      l=0.15   ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhn  hyst_en HYST_DIS VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5    l=0.15   ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* A long device across each switch keeps the cross-coupled pair working in
+* test mode through about 15 kOhm of source degeneration. At some 0.65 of the
+* diodes' gm it adds no hysteresis, but it raises the first stage's gain,
+* which cuts the second stage's share of the offset with HYST_DIS high (from
+* -3.7 to -0.25 mV at ss_cold).
+
+xea  sa      VDD      VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=2      ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeb  sb      VDD      VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=2      ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * Cascode bias. A diode at the cascodes' current density on top of a long
 * triode device puts the cascode sources near 0.2 V over corners.
 
