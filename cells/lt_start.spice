@@ -36,9 +36,9 @@ xinj VDD     det_a   VG   VSS sky130_fd_pr__nfet_01v8     w=4      l=1      ad=1
 * ------------------------------------------------------------------------------
 * Hold timer
 * ------------------------------------------------------------------------------
-* Once det_b falls, a VTAIL copy charges 2.6 pF, so READY rises 16 to 18.5 us
-* later. The threshold at the top code needs up to 17 us after VDD passes 90 %
-* to settle to 0.5 LSB (ss_cold), because IREF alone supplies the ladder's
+* Once det_b falls, a VTAIL copy charges 2.1 pF, so READY rises 13 to 14.5 us
+* later. The threshold needs up to 11.6 us after VDD passes 90 % to settle to
+* 0.5 LSB (ss_cold, codes 1 and 63), because IREF alone supplies the ladder's
 * channel charge once det_a has fallen. The feedback device snaps the timer
 * node to VDD at the inverter's threshold, and det_b high empties it at once.
 
@@ -48,7 +48,6 @@ xct1 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
 xct2 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
 xct3 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
 xct4 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
-xct5 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
 xfb  tm      tmb     VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=2      ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
