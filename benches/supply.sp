@@ -59,6 +59,7 @@ set ok = 1
 let half = vdd_c/2
 let worst = 0
 let inject_max = 0
+let peak = 0
 
 * ------------------------------------------------------------------------------
 * Four idle states, averaged over the last 5 us of 30 us each
@@ -112,10 +113,10 @@ end
 * HYST_DIS high, SENSE swept through the threshold at codes 32 and 63
 * ------------------------------------------------------------------------------
 * With HYST_DIS high and SENSE at DC, TRIP can rest mid-rail. SENSE therefore
-* ramps from 4 mV below to 8 mV above code x 7.8125 mV in 120 us, which covers
-* every corner's threshold (1 to 3 mV above the ideal one). The peak is taken
-* over the ramp, and TRIP must cross mid-rail there, or the peak was missed.
-* The 50 ns step holds the ramp to 5 uV a point.
+* ramps from 6 mV below to 6 mV above the threshold of an operating point at
+* the same code, in 120 us. The peak is taken over the ramp, and TRIP must
+* cross mid-rail there, or the peak was missed. The 50 ns step holds the ramp
+* to 5 uV a point.
 
 alter vbh dc = 1
 alter vb0 dc = 0
@@ -124,7 +125,6 @@ alter vb2 dc = 0
 alter vb3 dc = 0
 alter vb4 dc = 0
 alter vb5 dc = 1
-let peak = 0
 foreach c 32 63
   if $c = 63
     alter vb0 dc = 1
@@ -133,9 +133,12 @@ foreach c 32 63
     alter vb3 dc = 1
     alter vb4 dc = 1
   end
-  let base = $c*0.0078125 - 0.004
-  let top = $c*0.0078125 + 0.008
-  alter vsense dc = $&base
+  save xdut.vth
+  op
+  let base = v(xdut.vth) - 0.006
+  set base_found = "$&base"
+  destroy all
+  alter vsense dc = $base_found
   save vdd#branch trip
   tran 50n 150u 0 50n
   let idd = -vdd#branch*1e6
@@ -147,12 +150,12 @@ foreach c 32 63
     echo "error: code $c: TRIP never crosses mid-rail in the sweep"
     set ok = 0
   end
-  let sense_mv = 1e3*(base + 0.012*(crossed - 30u)/120u)
+  let sense_mv = 1e3*($base_found + 0.012*(crossed - 30u)/120u)
   echo "code $c, HYST_DIS high: $&sweep_rest uA before the sweep, peak $&sweep_peak uA, TRIP at mid-rail with SENSE $&sense_mv mV"
   if sweep_peak > peak
     let peak = sweep_peak
   end
-  destroy tran1
+  destroy all
 end
 if peak > worst
   let worst = peak

@@ -5,9 +5,9 @@
 In test mode SENSE is held at DC with HYST_DIS high, and the comparator can
 rest its output mid-rail. With the minimum-length output inverter
 (pfet_01v8 2/0.15, nfet_01v8 1/0.15) the supply bench's sweep (HYST_DIS high,
-SENSE ramped 12 mV through the threshold in 120 us) peaked at 77.8 uA at
-code 32 and 81.7 uA at code 63 (tt, schematic), against 49.4 and 53.2 uA
-before the sweep and the specification's 70 uA.
+SENSE ramped from 6 mV below to 6 mV above the threshold in 120 us) peaked at
+76.5 uA at code 32 and 80.3 uA at code 63 (tt, schematic), against 48.0 and
+51.9 uA before the sweep and the specification's 70 uA.
 
 ## Cause
 
@@ -19,7 +19,8 @@ to VSS.
 ## Fix
 
 The inverter was made long and narrow, pfet_01v8 0.42/1 and nfet_01v8 0.42/4.
-The same sweep peaked at 53.7 uA (tt), 47.4 uA (ss_cold) and 63.1 uA
-(ff_hot), of which at most 1.5 uA is crossing current (ff_hot). TRIP drives
-one kit inverter input and 20 fF of wire, so the slower edge stays well
-inside the delay rows.
+The same sweep peaked at 52.4 uA (tt), 46.8 uA (ss_cold) and 61.2 uA
+(ff_hot), of which at most 1.6 uA is crossing current (ff_hot). The worst
+idle state, code 63 with TRIP low, draws 53.9 uA at tt. The delay bench gave
+at most 111.7 ns (tt) and 102.0 ns (ss_cold) at 10 mV of overdrive with the
+long inverter.

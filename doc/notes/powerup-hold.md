@@ -43,6 +43,17 @@ code has settled. The powerup bench gave start-up figures of 18.68 us (tt),
 release of TRIP in the case above the threshold. The highest TRIP level in
 the cases that must stay low, including IREF absent, was 0.06 V.
 
-The margin is small at both ends: 0.7 us between the threshold at code 63 and
-READY at ss_cold, and 1.3 us below the 20 us limit at tt. A lighter VG line
-shortens the threshold's settling and leaves room to shorten the timer.
+The margin was small at both ends: 0.7 us between the threshold at code 63
+and READY at ss_cold, and 1.3 us below the 20 us limit at tt.
+
+## Attempt 3 (kept)
+
+The ladder's new unit cut the gate area on VG from about 51,600 to
+21,066 um2. The threshold then settled within 0.5 LSB 7.0 to 11.6 us after
+90 % VDD over codes 1, 32 and 63 and the three corners (scratch decks,
+schematic), with code 1 or 63 the slowest at each corner. The timer went back
+to four MIM units (2.1 pF), so READY rises 14.1 us (ss_cold), 14.6 us (tt) and
+12.8 us (ff_hot) after 90 % VDD. The powerup bench gave start-up figures of
+14.65 us (tt), 14.18 us (ss_cold) and 12.88 us (ff_hot), and at most 0.06 V on
+TRIP where it must stay low. The margins are now 2.6 us above the threshold's
+settling at ss_cold and 5.3 us below the limit at tt.
