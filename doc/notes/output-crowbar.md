@@ -22,5 +22,5 @@ The inverter was made long and narrow, pfet_01v8 0.42/1 and nfet_01v8 0.42/4.
 The same sweep peaked at 52.4 uA (tt), 46.8 uA (ss_cold) and 61.2 uA
 (ff_hot), of which at most 1.6 uA is crossing current (ff_hot). The worst
 idle state, code 63 with TRIP low, draws 53.9 uA at tt. The delay bench gave
-at most 111.7 ns (tt) and 102.0 ns (ss_cold) at 10 mV of overdrive with the
+at most 111.7 ns (tt) and 100.0 ns (ss_cold) at 10 mV of overdrive with the
 long inverter.
