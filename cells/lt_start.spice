@@ -7,11 +7,12 @@
 * ------------------------------------------------------------------------------
 * Bias detectors
 * ------------------------------------------------------------------------------
-* Each detector is an nfet_01v8 20/5 at VG, which sinks 0.7 to 1.0 uA once the
-* bias has formed, against pfet_01v8 0.42/20 in series with their gates at VSS,
-* four for det_a and two for det_b. The pull-ups need no bias, so both stay
-* high with IREF absent. det_a falls at 10 to 25 % of the final VG current and
-* det_b, with twice the pull-up, at 20 to 45 %.
+* Each detector is an nfet_01v8 20/5 at VG against pfet_01v8 0.42/20 in
+* series with their gates at VSS, four for det_a and two for det_b. The
+* pull-ups need no bias, so both stay high with IREF absent. Once the bias has
+* formed they carry 80 to 210 nA (det_a) and 160 to 420 nA (det_b) from
+* ss_cold to ff_hot, so det_b, with twice the pull-up, falls later than det_a
+* as VG rises.
 
 xna  det_a   VG      VSS  VSS sky130_fd_pr__nfet_01v8     w=20     l=5      ad=5.8   as=5.8   pd=40.6  ps=40.6
 xpa1 det_a   VSS     pa1  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
