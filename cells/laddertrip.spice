@@ -7,6 +7,7 @@
 .include lt_rth.spice
 .include lt_comp.spice
 .include lt_tmux.spice
+.include lt_start.spice
 
 .subckt laddertrip VDD VSS IREF SENSE D0 D1 D2 D3 D4 D5 HYST_DIS ATB_EN ATB TRIP
 
@@ -19,8 +20,9 @@
 xbias VDD VSS IREF IREF VCN VBP VTAIL               lt_bias
 xcore VDD VSS IREF VCN VBP D0 D1 D2 D3 D4 D5 X1 X1 VTH lt_core
 xrth  VTH VSS                                       lt_rth
-xcmp  VDD VSS SENSE VTH VTAIL HYST_DIS TRIP         lt_comp
+xcmp  VDD VSS SENSE VTH VTAIL HYST_DIS READY TRIP   lt_comp
 xmux  VDD VSS VTH ATB ATB_EN                        lt_tmux
+xst   VDD VSS IREF VTAIL READY                      lt_start
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -36,5 +38,6 @@ cw_vtail VTAIL VSS 30f
 cw_vth   VTH   VSS 40f
 cw_sense SENSE VSS 20f
 cw_trip  TRIP  VSS 20f
+cw_ready READY VSS 20f
 
 .ends laddertrip
