@@ -20,7 +20,7 @@ xiref vdd iref bench_iref
 * kickback on the pin does not fold the sweep back on itself.
 vbase  base  0     0
 vwin   win   0     20m
-bramp  sense base  v = -v(win) + 5k*max(0, time - 1u)
+bramp  sense base  v = -v(win) + 10k*max(0, time - 0.3u)
 rsense sense pin   10k
 
 vb0 b0 0 0
@@ -57,8 +57,8 @@ xload trip vdd bench_load
 * starts low. Centring on the part's own VTH keeps the ramp short whatever
 * the gain error. A DC sweep would not do: in the kit's compatibility mode
 * every point restarts from gmin stepping and forgets the latch state. At
-* 5 mV/us the comparator delay moves every trip point by about the same
-* 0.5 mV, which DNL does not see.
+* 10 mV/us the comparator delay moves every trip point by about the same
+* 1 mV, which DNL and the endpoint gain do not see.
 
 .control
 set num_threads=1
@@ -86,10 +86,10 @@ while code < 64
   setplot const
   let base = op1.vth_op + 0.002
   destroy op1
-  let tstop = 1u + 0.04/5k
+  let tstop = 0.3u + 0.04/10k
   alter vbase dc = $&base
   alter vwin dc = 0.02
-  tran 20n $&tstop 1u 50n
+  tran 20n $&tstop 0.3u 50n
   set name = "$&code"
   if code < 10
     wrdata dnl_0{$name}.txt v(sense) v(trip)
