@@ -60,7 +60,7 @@ xpp  VCN VTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=7.58 p
 * ------------------------------------------------------------------------------
 * PMOS references
 * ------------------------------------------------------------------------------
-* Unit copies at VG sink about 3.4 uA each at tt (saturated drain). VTAIL is
+* Unit copies at VG sink about 4.0 uA each at tt (saturated drain). VTAIL is
 * the gate of a pfet_01v8 4/2 diode on one copy, so a W/2 device at VTAIL gives
 * W/4 of that current. VBP is a small lvt diode on half a copy, so the mirror
 * devices keep 0.15 V or more of source-drain voltage.

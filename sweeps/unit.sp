@@ -115,7 +115,7 @@ let e0 = 100*(64*i(vm0)/total - 1)
 let et = 100*(64*i(vmt)/total - 1)
 let unit = 100*(i(vu1)/(i(vu2) - i(vu3)) - 1)
 
-* pinch-off of each leg: its source plus the model's saturation voltage
+* pinch-off of each leg: top segment's source plus its saturation voltage
 let p5 = v(xlad.xl5.top) + @m.xlad.xl5.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let p4 = v(xlad.xl4.top) + @m.xlad.xl4.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let p3 = v(xlad.xl3.top) + @m.xlad.xl3.xm1.msky130_fd_pr__nfet_01v8[vdsat]

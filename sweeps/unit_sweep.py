@@ -108,7 +108,9 @@ def nominal(arguments):
           "| Bit 1 | Bit 0 | DNL max | DNL min | INL max | INL min | Pinch-off (V) |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     failed = 0
-    for corner in arguments.corners.split(","):
+    corners = arguments.corners.split(",")
+    results = {}
+    for corner in corners:
         rail = arguments.rail if arguments.rail else RAILS[corner]
         for stack, length in product(arguments.stacks, arguments.lengths):
             ratios = [ratio for ratio in arguments.ratios if ratio * length >= 0.42]
@@ -129,6 +131,18 @@ def nominal(arguments):
                 print(f"| {corner} | {stack} | {length:g} | {ratio:g} | {rail:g} | {row['unit_err_pct']:+.2f} | {bits} "
                       f"| {result.dnl_max:+.3f} | {result.dnl_min:+.3f} | {result.inl_max:+.3f} "
                       f"| {result.inl_min:+.3f} | {row['pinch_max_v']:.3f} |", flush=True)
+                results.setdefault((stack, length, ratio), {})[corner] = result
+
+    # worst over the corners, for the units measured at all of them
+    print()
+    print("| Segments | L (um) | W/L | DNL max | DNL min | INL max | INL min | Worst abs DNL |")
+    print("|---|---|---|---|---|---|---|---|")
+    for (stack, length, ratio), found in sorted(results.items()):
+        if len(found) != len(corners):
+            continue
+        dnl_max, dnl_min, inl_max, inl_min = worst(list(found.values()))
+        print(f"| {stack} | {length:g} | {ratio:g} | {dnl_max:+.3f} | {dnl_min:+.3f} | {inl_max:+.3f} "
+              f"| {inl_min:+.3f} | {max(dnl_max, -dnl_min):.3f} |")
     return failed
 
 

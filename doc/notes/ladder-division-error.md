@@ -45,9 +45,9 @@ it either had about 10 um2 of gate or needed widths corrected by 3 to 11 %,
 and a correction made at tt still left -0.55 LSB at ss_cold.
 
 The error sits at the drain end of the channel. Split into 2, 4 and 8 equal
-segments, a unit of L 8 um and W/L 6 at tt shows 6.3, 3.0 and 0.8 % in the
-same test against 11.0 % for one device, and the bit errors fall in
-proportion (bit 0 from +17 % to +1.1 %).
+segments, a unit of L 8 um and W/L 6 at tt (rail 0.33 V) shows 6.3, 3.0 and
+0.8 % in the same test against 11.0 % for one device, and the bit errors fall
+in proportion (bit 0 from +17 % to +1.1 %).
 
 ## Fix
 
@@ -57,9 +57,39 @@ the law sets hold for the silicon either way. The stack only confines the
 model's pinch-off error to the top eighth of the channel. The DNL and INL
 figures above are the model's; the law figure needs no model.
 
-The gate area was sized on the 40-seed rows at ss_cold with the ladder alone
-(`make unit_mismatch`). Of the stacks swept, W/L 4 at L 12 um gave a worst
-DNL of -0.30 LSB, L 8 um gave -0.41 LSB, which leaves too little for the rest
-of the circuit, and L 16 um gained 0.04 LSB for 78 % more gate. The VG line
-now carries 21,066 um2 of gate (ladder 9,792, replica 9,792, bias copies
-1,440, keep-alive 42) against about 51,600 um2 before.
+The gate area was sized on the 40-seed rows at ss_cold with the ladder alone.
+The first such run, with the rails at 0.27 V before the rail bias was raised,
+gave a worst DNL of -0.30 LSB for W/L 4 at L 12 um and -0.41 LSB at L 8 um.
+The same run at the present mid-code rail of 0.39 V (`make unit_mismatch`)
+gave the figures below. L 12 um was kept so that about a quarter of an LSB
+remains for the extracted core, on which the DNL rows finally stand. L 16 um
+gains 0.04 LSB for 78 % more gate.
+
+| Segments | L (um) | W/L | Gate (um2) | Bit 5 sigma (%) | DNL max, worst | DNL min, worst |
+|----------|--------|-----|------------|-----------------|----------------|----------------|
+| 8        | 8      | 4   | 256        | 0.229           | +0.231         | -0.337         |
+| 8        | 8      | 6   | 384        | 0.205           | +0.154         | -0.371         |
+| 8        | 12     | 4   | 576        | 0.156           | +0.156         | -0.228         |
+| 8        | 12     | 6   | 864        | 0.140           | +0.069         | -0.283         |
+| 8        | 16     | 4   | 1024       | 0.118           | +0.102         | -0.189         |
+| 8        | 16     | 6   | 1536       | 0.106           | +0.021         | -0.255         |
+
+The VG line now carries 21,066 um2 of gate (ladder 9,792, replica 9,792,
+bias copies 1,440, keep-alive 42) against about 51,600 um2 before.
+
+## Mismatch on the whole circuit
+
+The dnl bench with 40 seeds at ss_cold (`signoff sim signoff/laddertrip.toml
+dnl --corner ss_cold --samples 40 -j 3`, schematic, commit 48e319f, 41
+minutes) gave the figures below.
+
+| Figure               | Worst of 40 seeds | Seed | Limit       |
+|----------------------|-------------------|------|-------------|
+| DNL max              | +0.119 LSB        | 30   | +0.5 LSB    |
+| DNL min              | -0.223 LSB        | 18   | -0.5 LSB    |
+| Least step           | 0.777 LSB         | 18   | 0 LSB       |
+| INL min, INL max     | -0.712, +0.685 LSB | 4, 28 | -1, +1 LSB |
+
+The DNL at code 32 had a sigma of 0.079 LSB over the seeds, and the worst
+DNL agrees with the ladder-only sweep (-0.223 against -0.228 LSB). The INL
+spread over the seeds was not broken down by block.
