@@ -90,8 +90,8 @@ xnh H D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps
 * ------------------------------------------------------------------------------
 * Eight nfet_01v8 segments of 48/1.5 in series, W/L 4 and 576 um2 of gate for
 * the unit. The kit's model departs from the difference form f(VS) - f(VD)
-* near pinch-off, so one long device a unit would leave 1 to 3 % on the upper
-* bits and 15 to 30 % on bit 0 at nominal ratios. In a stack only the top
+* near pinch-off, so one long device a unit would leave up to 5 % on the upper
+* bits and 10 to 30 % on bit 0 at nominal ratios. In a stack only the top
 * segment pinches off, and the error falls about eightfold. The inner
 * diffusions are shared and carry no contacts.
 
