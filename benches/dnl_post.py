@@ -36,6 +36,7 @@ def main():
     print(f"inl_max_lsb = {result.inl_max:.4f}")
     print(f"inl_min_lsb = {result.inl_min:.4f}")
     print(f"step_min_lsb = {result.step_min:.4f}")
+    print(f"gain_error_pct = {result.gain_error_pct:.4f}")
 
     print(f"code 0 trips at {rising[0] * 1e3:.3f} mV and code 63 at {rising[-1] * 1e3:.3f} mV, "
           f"fitted LSB {result.lsb_fit * 1e3:.4f} mV (gain {result.gain:.4f})", file=sys.stderr)

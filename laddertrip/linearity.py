@@ -145,20 +145,21 @@ def trip_point(sense, trip, threshold, edge="rising", tolerance=0.0):
 
 @dataclass(frozen=True)
 class Linearity:
-    lsb_fit:       float        # V
-    gain:          float        # fitted over ideal LSB
-    dnl:           np.ndarray   # LSB, codes 1 to 63
-    inl:           np.ndarray   # LSB, codes 0 to 63
-    dnl_max:       float
-    dnl_max_code:  int
-    dnl_min:       float
-    dnl_min_code:  int
-    inl_max:       float
-    inl_max_code:  int
-    inl_min:       float
-    inl_min_code:  int
-    step_min:      float        # LSB, monotonic when >= 0
-    step_min_code: int
+    lsb_fit:        float        # V
+    gain:           float        # fitted over ideal LSB
+    gain_error_pct: float        # (gain - 1) x 100
+    dnl:            np.ndarray   # LSB, codes 1 to 63
+    inl:            np.ndarray   # LSB, codes 0 to 63
+    dnl_max:        float
+    dnl_max_code:   int
+    dnl_min:        float
+    dnl_min_code:   int
+    inl_max:        float
+    inl_max_code:   int
+    inl_min:        float
+    inl_min_code:   int
+    step_min:       float        # LSB, monotonic when >= 0
+    step_min_code:  int
 
 
 def linearity(rising, lsb=LSB):
@@ -179,7 +180,8 @@ def linearity(rising, lsb=LSB):
     inl = (levels - (levels[0] + codes * lsb_fit)) / lsb_fit
 
     return Linearity(
-        lsb_fit=float(lsb_fit), gain=float(lsb_fit / lsb), dnl=dnl, inl=inl,
+        lsb_fit=float(lsb_fit), gain=float(lsb_fit / lsb),
+        gain_error_pct=float((lsb_fit / lsb - 1) * 100), dnl=dnl, inl=inl,
         dnl_max=float(dnl.max()), dnl_max_code=int(dnl.argmax()) + 1,
         dnl_min=float(dnl.min()), dnl_min_code=int(dnl.argmin()) + 1,
         inl_max=float(inl.max()), inl_max_code=int(inl.argmax()),

@@ -169,6 +169,16 @@ def test_bowed_line_has_positive_inl():
     assert result.dnl_max_code == 1 and result.dnl_min_code == 63
 
 
+@pytest.mark.parametrize("name, lsb_mv, percent", [
+    ("ladder_steps.csv", 7.9, 1.12),
+    ("ladder_bow.csv", 7.7, -1.44),
+])
+def test_gain_error(name, lsb_mv, percent):
+    result = linearity(csv(name)[:, 1])
+    assert result.gain_error_pct == pytest.approx(percent, abs=0.001)
+    assert result.gain_error_pct == pytest.approx((lsb_mv / 7.8125 - 1) * 100, rel=1e-6)
+
+
 def test_bad_trip_points_fail():
     levels = csv("ladder_steps.csv")[:, 1]
     with pytest.raises(SweepError, match="expected 64"):
@@ -213,14 +223,22 @@ def test_dnl_post_good(through_environment):
     run = post("dnl_post.py", "dnl_good", through_environment)
     assert run.returncode == 0, run.stderr
     assert list(figures(run.stdout)) == ["dnl_max_lsb", "dnl_min_lsb", "inl_max_lsb",
-                                         "inl_min_lsb", "step_min_lsb"]
+                                         "inl_min_lsb", "step_min_lsb", "gain_error_pct"]
     assert figures(run.stdout) == {
         "dnl_max_lsb": pytest.approx(0.25, abs=0.01),
         "dnl_min_lsb": pytest.approx(-0.40, abs=0.01),
         "inl_max_lsb": pytest.approx(0.25, abs=0.01),
         "inl_min_lsb": pytest.approx(-0.15, abs=0.01),
         "step_min_lsb": pytest.approx(0.60, abs=0.01),
+        "gain_error_pct": pytest.approx(0.0, abs=0.005),
     }
+
+
+def test_dnl_post_low_gain():
+    run = post("dnl_post.py", "dnl_low_gain")
+    assert run.returncode == 0, run.stderr
+    assert figures(run.stdout)["gain_error_pct"] == pytest.approx(-1.2, abs=0.005)
+    assert figures(run.stdout)["dnl_max_lsb"] == pytest.approx(0.10, abs=0.01)
 
 
 def test_dnl_post_missing_code_fails():

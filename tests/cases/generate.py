@@ -167,7 +167,9 @@ def error_cases():
 
 def dnl_folders():
     levels = ladder(2e-3, LSB, {10: 0.25, 30: -0.40, 50: 0.15})
-    for folder, last in (("dnl_good", 63), ("dnl_missing", 62)):
+    low_gain = ladder(2e-3, 0.988 * LSB, {20: 0.10, 40: -0.10})
+    for folder, last, levels in (("dnl_good", 63, levels), ("dnl_missing", 62, levels),
+                                 ("dnl_low_gain", 63, low_gain)):
         for code in range(64):
             path = HERE / folder / f"dnl_{code:02d}.txt"
             if code > last:
