@@ -34,10 +34,10 @@ xs4b n5  VG n4  VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 
 xs5a n6  VG n5  VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xs5b n6  VG n5  VSS sky130_fd_pr__nfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.6 ps=320.6
 
-* Keep-alive leg, about 0.05 LSB into IO1 at every code. It holds the mirror
+* Keep-alive leg, about 0.1 LSB into IO1 at every code. It holds the mirror
 * gate line near conduction at code 0, so a change into code 1 settles within
-* 1 us; the threshold moves up by the same 0.05 LSB at every code.
-xk   IO1 VG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1 us; the threshold moves up by the same 0.1 LSB at every code.
+xk   IO1 VG VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=16.8 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * termination, always to IO2
 xt   IO2 VG n6  VSS sky130_fd_pr__nfet_01v8 w=53 l=10 ad=15.4 as=15.4 pd=106.6 ps=106.6

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -239,6 +240,20 @@ def test_dnl_post_low_gain():
     assert run.returncode == 0, run.stderr
     assert figures(run.stdout)["gain_error_pct"] == pytest.approx(-1.2, abs=0.005)
     assert figures(run.stdout)["dnl_max_lsb"] == pytest.approx(0.10, abs=0.01)
+
+
+def test_dnl_post_garbled_code_fails(tmp_path):
+    folder = tmp_path / "dnl_garbled"
+    shutil.copytree(CASES / "dnl_good", folder)
+    lines = (folder / "dnl_40.txt").read_text().splitlines()
+    lines[5] = " 3.1e-01  3.1e-01  high"
+    (folder / "dnl_40.txt").write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, SIGNOFF_VDD=str(VDD), SIGNOFF_DIR=str(folder))
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "dnl_post.py")], cwd=ROOT,
+                         env=environment, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert "code 40" in run.stderr and "cannot read line" in run.stderr
 
 
 def test_dnl_post_missing_code_fails():
