@@ -30,9 +30,9 @@ xs4b n5  VG n4  VSS lt_ladder_unit
 xs5a n6  VG n5  VSS lt_ladder_unit
 xs5b n6  VG n5  VSS lt_ladder_unit
 
-* Keep-alive leg, about 0.05 LSB into IO1 at every code. It holds the mirror
+* Keep-alive leg, about 0.2 LSB into IO1 at every code. It holds the mirror
 * gate line near conduction at code 0, so a change into code 1 settles within
-* 1 us; the threshold moves up by the same 0.05 LSB at every code.
+* 1 us; the threshold moves up by the same 0.2 LSB at every code.
 xk   IO1 VG VSS VSS lt_ladder_keep
 
 * termination, always to IO2
@@ -109,14 +109,14 @@ xu8 u7 G S  B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
 * ------------------------------------------------------------------------------
 * Keep-alive device
 * ------------------------------------------------------------------------------
-* Six 0.42/16.8 segments in series, W/L 1/240, for about 1/640 of a unit's
+* Six 1.68/16.8 segments in series, W/L 1/60, for about 1/160 of a unit's
 * saturated current. The kit has no single nfet_01v8 long enough.
 
 .subckt lt_ladder_keep D G S B
-xk1 D  G k1 B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk2 k1 G k2 B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk3 k2 G k3 B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk4 k3 G k4 B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk5 k4 G k5 B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk6 k5 G S  B sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk1 D  G k1 B sky130_fd_pr__nfet_01v8 w=1.68 l=16.8 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xk2 k1 G k2 B sky130_fd_pr__nfet_01v8 w=1.68 l=16.8 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xk3 k2 G k3 B sky130_fd_pr__nfet_01v8 w=1.68 l=16.8 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xk4 k3 G k4 B sky130_fd_pr__nfet_01v8 w=1.68 l=16.8 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xk5 k4 G k5 B sky130_fd_pr__nfet_01v8 w=1.68 l=16.8 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xk6 k5 G S  B sky130_fd_pr__nfet_01v8 w=1.68 l=16.8 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends lt_ladder_keep
