@@ -24,3 +24,12 @@ the same 0.05 LSB, which the endpoint fit removes from INL.
 
 The keep-alive was rebuilt as six 0.42/16.8 segments in series when the
 ladder moved to stacked units (note "Keep-alive leg without a model bin").
+
+## Attempt 2 (kept)
+
+The mirror for the gain rows (note "Systematic gain of the threshold") has
+wider cascodes, and the collapsed input cascode adds its channel charge to
+the gate line at code 0. With the keep-alive at 0.05 LSB the change from code
+63 to code 0 took 1.01 us at ff_hot. The keep-alive segments are now 1.68/16.8
+(about 0.19 LSB), and the settle bench gave 0.80 us (tt) and 0.95 us (ff_hot),
+samples 0, schematic. Every threshold moves up by that 0.19 LSB (1.5 mV).

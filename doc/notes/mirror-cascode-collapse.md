@@ -17,3 +17,8 @@ endpoint fit, inside the limit of 1 LSB. DNL stayed within 0.15 LSB.
 
 Left as it is in the first cut. A VBP that follows the input current is the
 fix to try when the mirror is polished.
+
+The cascodes now have their bodies on their sources and W/L 45/0.5, which
+cures the mirror devices' headroom at code 63 but not the collapse at low
+codes. In the scratch DC deck the mirror ratio at code 8 is still +1.3 % at
+ff_hot and +0.4 % at tt, about 0.1 LSB at that code.
