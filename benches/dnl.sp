@@ -9,6 +9,10 @@ dnl bench: rising trip point of every code, whole analog circuit
 
 .param vdd=1.8
 
+* Every code starts from an operating point, and the whole circuit always
+* falls back to gmin stepping, so the first Newton attempt is skipped.
+.option noopiter
+
 * ------------------------------------------------------------------------------
 * Supply, reference and pins
 * ------------------------------------------------------------------------------
@@ -51,11 +55,12 @@ xload trip vdd bench_load
 * ------------------------------------------------------------------------------
 * Ramp each code upward through its rising trip point
 * ------------------------------------------------------------------------------
-* An operating point at each code gives VTH, and the ramp runs from 18 mV
-* under it to 22 mV over it. The start lies below the falling trip point even
-* at four sigma of comparator offset and the largest hysteresis, so the latch
-* starts low. Centring on the part's own VTH keeps the ramp short whatever
-* the gain error. A DC sweep would not do: in the kit's compatibility mode
+* Each ramp runs from 18 mV under the code's VTH to 22 mV over it. The start
+* lies below the falling trip point even at four sigma of comparator offset
+* and the largest hysteresis, so the latch starts low. VTH is first guessed
+* from the codes already run, and a ramp whose VTH lands more than 4 mV from
+* the guess is run again around the VTH it found, so a short ramp follows the
+* part whatever its gain error or DNL. A DC sweep would not do: in the kit's compatibility mode
 * every point restarts from gmin stepping and forgets the latch state. At
 * 10 mV/us the comparator delay moves every trip point by about the same
 * 1 mV, which DNL and the endpoint gain do not see.
@@ -66,7 +71,10 @@ set wr_singlescale
 set wr_vecnames
 save sense trip xdut.vth
 let code = 0
+let vth_last = 0
+let vth_zero = 0
 while code < 64
+  setplot const
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4) - 2*floor(code/8)
@@ -79,17 +87,32 @@ while code < 64
   alter vb3 dc = $&bit3
   alter vb4 dc = $&bit4
   alter vb5 dc = $&bit5
-  alter vbase dc = 0
-  alter vwin dc = 0.1
-  op
-  let vth_op = v(xdut.vth)
-  setplot const
-  let base = op1.vth_op + 0.002
-  destroy op1
+  let guess = 0
+  if code = 1
+    let guess = vth_last + 0.0078125
+  end
+  if code > 1
+    let guess = vth_last + (vth_last - vth_zero)/(code - 1)
+  end
   let tstop = 0.3u + 0.04/10k
+  let base = guess + 0.002
   alter vbase dc = $&base
   alter vwin dc = 0.02
   tran 20n $&tstop 0.3u 50n
+  let vth_tran = v(xdut.vth)[length(v(xdut.vth)) - 1]
+  setplot const
+  let vth_last = tran1.vth_tran
+  if abs(vth_last - guess) > 0.004
+    destroy tran1
+    let base = vth_last + 0.002
+    alter vbase dc = $&base
+    tran 20n $&tstop 0.3u 50n
+    setplot const
+  end
+  if code = 0
+    let vth_zero = vth_last
+  end
+  setplot tran1
   set name = "$&code"
   if code < 10
     wrdata dnl_0{$name}.txt v(sense) v(trip)
