@@ -24,9 +24,17 @@ run both gave a figure for every sample.
 
 With the stacked ladder units the whole circuit holds about ten times as many
 transistors, and the dnl bench took 4 to 5 minutes a run at tt in place of
-55 s. Each code now starts with an operating point, and its ramp runs from
-18 mV under that code's own VTH to 22 mV over it, so the window no longer
-grows with the gain error. A run at tt (`signoff sim signoff/laddertrip.toml
-dnl --corner tt --samples 0`, extracted core) gave the same figures within
-0.03 LSB as the wide window. The bench still fails a ladder whose MSB leg has
-two units: DNL +21.1 LSB at tt on the schematic.
+55 s. Each code's ramp now runs from 18 mV under that code's own VTH to
+22 mV over it at 10 mV/us, so the window no longer grows with the gain error.
+VTH is guessed from the codes already run, and a ramp whose VTH lands more
+than 4 mV from the guess is run again around the VTH it found. A first
+version took VTH from an extra operating point at every code. At tt
+(`signoff sim signoff/laddertrip.toml dnl --corner tt --samples 0`, extracted
+core) the narrow window gave the same DNL within 0.03 LSB as the wide one.
+An operating point and its gmin stepping now take over half of each code's
+Newton iterations, so the deck skips the first Newton attempt
+(`.option noopiter`), which left every figure unchanged at tt and cut the run
+to about 1.8 minutes on an idle core. A maximum step of 100 ns in place of
+50 ns moved single trip points by up to 0.7 mV, so it stays at 50 ns. The
+bench still fails a ladder whose MSB leg has two units: DNL +21.2 LSB at tt on
+the schematic, where the retry finds code 32.
