@@ -42,8 +42,11 @@ With 15/12 devices the settle bench gave 5.8 us at tt.
 Devices 3.3/6 and 4/6 kept the first cut's area and gave a mirror sigma of
 0.78 % (total 0.81 %), but 1.09 to 1.20 us at ff_hot. The committed mirror
 uses 4.5/5 with the keep-alive raised from 0.05 to 0.2 LSB, which holds
-settling at ff_hot to about 0.95 us. Its gain sigma is in the report of the
-40-seed dnl run at ss_cold.
+settling at ff_hot to 0.95 us. The 40-seed dnl run at ss_cold then gave a
+gain sigma of 1.17 % (schematic), against 1.1 % for the first cut. The scratch
+DC deck had given 0.95 % for 3.6/5 devices on the first ladder. The difference was not traced: the stacked
+ladder's smaller units and the comparator are both in the dnl figure and not
+in the DC deck.
 
 ## Status
 
