@@ -88,29 +88,24 @@ xnh H D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps
 * ------------------------------------------------------------------------------
 * Ladder unit
 * ------------------------------------------------------------------------------
-* Two stacks of eight nfet_01v8 segments of 24/1.5 side by side, W/L 4 and
-* 576 um2 of gate for the unit. The kit's model departs from the difference
-* form f(VS) - f(VD) near pinch-off, so one long device a unit would leave up
-* to 5 % on the upper bits and 10 to 30 % on bit 0 at nominal ratios. In a
-* stack only the top segment pinches off, and the error falls about eightfold.
-* The inner diffusions are shared and carry no contacts. The two stacks are
-* drawn on the two ladder rows, mirrored, so every unit is common-centroid.
+* Eight nfet_01v8 segments of 48/1.5 in series, W/L 4 and 576 um2 of gate for
+* the unit. The kit's model departs from the difference form f(VS) - f(VD)
+* near pinch-off, so one long device a unit would leave up to 5 % on the upper
+* bits and 10 to 30 % on bit 0 at nominal ratios. In a stack only the top
+* segment pinches off, and the error falls about eightfold. The inner
+* diffusions are shared and carry no contacts. The replica in lt_bias uses the
+* same stack, so a unit must never be split into narrower stacks here alone.
 
 .subckt lt_ladder_unit D G S B
-xa  D  G S  B lt_ladder_stack
-xb  D  G S  B lt_ladder_stack
+xu1 D  G u1 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu2 u1 G u2 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu3 u2 G u3 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu4 u3 G u4 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu5 u4 G u5 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu6 u5 G u6 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu7 u6 G u7 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xu8 u7 G S  B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
 .ends lt_ladder_unit
-
-.subckt lt_ladder_stack D G S B
-xu1 D  G u1 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xu2 u1 G u2 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xu3 u2 G u3 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xu4 u3 G u4 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xu5 u4 G u5 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xu6 u5 G u6 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xu7 u6 G u7 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xu8 u7 G S  B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
-.ends lt_ladder_stack
 
 * ------------------------------------------------------------------------------
 * Keep-alive device

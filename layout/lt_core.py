@@ -192,20 +192,23 @@ def dummy_of(device):
     return dict(device, d=rail, g=rail, s=rail)
 
 
-def centroid_rows(names):
-    """First halves of the units in order on one row, second halves in the
-    reverse order on the next, so every unit has its centroid at the middle of
-    the pair. Dummies close both ends of each row."""
-    end = (f"dummy:{names[0]}.xa", 0)
-    first = [(f"{name}.xa", 0) for name in names]
-    second = [(f"{name}.xb", 0) for name in reversed(names)]
-    return [end] + first + [end], [end] + second + [end]
+def ladder_rows():
+    """Two rows of nine unit slots. The two units of each series element sit
+    at slots mirrored through the middle of the array, so each element has
+    its centroid there. The single-unit legs and the termination, which
+    cannot, take the middle columns, the MSB leg in the centre. Dummies close
+    both ends of each row and fill the one spare slot."""
+    top = ["xs1a", "xs2a", "xs3a", "xl3", "xl5", "xl1", "xs4a", "xs5a", "xl0"]
+    bottom = ["dummy", "xs5b", "xs4b", "xl2", "xl4", "xt", "xs3b", "xs2b", "xs1b"]
+    end = ("dummy:xlad.xl5", 0)
+
+    def row(names):
+        return [end] + [end if name == "dummy" else (f"xlad.{name}", 0) for name in names] + [end]
+
+    return row(top), row(bottom)
 
 
 def plan_rows(devices):
-    ladder = [f"xlad.x{name}" for name in
-              ("l5", "s1a", "l4", "s2a", "l3", "s3a", "l2", "s4a", "l1", "s5a", "l0",
-               "t", "s5b", "s4b", "s3b", "s2b", "s1b")]
     switches = [f"xlad.x{side}{bit}" for bit in range(5, -1, -1) for side in "ab"]
     drivers = [f"xlad.xd{bit}.x{kind}" for bit in range(5, -1, -1) for kind in ("nc", "ng", "nh")]
     drivers_p = [f"xlad.xd{bit}.x{kind}" for bit in range(5, -1, -1) for kind in ("pc", "pg", "ph")]
@@ -221,7 +224,7 @@ def plan_rows(devices):
                     mirror["3"][b], mirror["2"][b], mirror["1"][b]]
     cascodes = ["xmir.xc1", "xmir.xc2", "xmir.xc3"]
 
-    ladder_a, ladder_b = centroid_rows(ladder)
+    ladder_a, ladder_b = ladder_rows()
     rows = [
         ("ladder_a", ladder_a),
         ("ladder_b", ladder_b),

@@ -1,8 +1,24 @@
-# Core layout: stacked dummies and own-well cascodes
+# Core layout: split units, stacked dummies and own-well cascodes
+
+## Units split into two stacks
+
+The first two-row ladder drew every unit as two stacks of 24/1.5 segments side
+by side, so that each unit could sit on both rows, mirrored. The schematic
+followed, and the replica in lt_bias kept one stack of 48/1.5 segments. The
+endpoint gain then fell from +0.11 % to -0.51 % at ss_cold (dnl bench,
+schematic and extracted alike), because the kit's model gives a 24 um device
+a slightly different current density from a 48 um one, and the ladder no
+longer matched its replica. A real device shows the same kind of width edge
+effect. Each unit is again one stack of 48/1.5 segments, as in the replica.
+The two units of every series element sit at slots mirrored through the
+middle of the array. The single-unit legs and the termination cannot be
+common-centroid, so they take the middle columns, with the MSB leg in the
+centre.
+
 
 ## Dummies of the stacked units
 
-The first drawing of the two-row ladder failed LVS with 16 transistors more
+The first drawing of the stacked ladder failed LVS with 16 transistors more
 in the layout than in the schematic. The end dummies were drawn as the same
 stacks as the units, with the inner diffusions left bare, so their inner
 nodes floated and netgen could not drop them as shorted devices. A dummy is
