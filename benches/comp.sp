@@ -9,7 +9,7 @@ comp  offset, hysteresis and pair headroom of lt_comp
 .include ../cells/lt_comp.spice
 
 .param vth=0.25
-.param hd=0 ramp=400u
+.param hd=0 ramp=100u
 .csparam vth_c={vth}
 .csparam vdd_c={vdd}
 
@@ -33,11 +33,13 @@ xrth   inn   0     lt_rth
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-* SENSE ramps 40 mV up and back at 0.1 mV/us. A DC sweep is not used because
+* SENSE ramps 40 mV up and back at 0.4 mV/us. A DC sweep is not used because
 * under signoff's hsa compatibility mode every sweep point restarts from gmin
-* stepping and the latch loses its state. The ramp adds about 0.15 mV to each
-* trip point through the comparator's own delay, which cancels in the offset
-* and adds about 0.3 mV to the hysteresis.
+* stepping and the latch loses its state. The ramp moves each trip point
+* through the comparator's own delay, which cancels in the offset and adds
+* about 0.4 mV to the hysteresis and 0.25 mV to it with HYST_DIS high, on the
+* safe side of the hysteresis_off row. A slower ramp costs run time in every
+* mismatch sample, because lt_bias and its stacked replica are in the deck.
 
 vbase  sense ramp  0
 vramp  ramp  0     pwl(0 {vth-0.02} {ramp} {vth+0.02} {2*ramp} {vth-0.02})
@@ -68,7 +70,7 @@ alter vbase dc=0
 
 * trip points, hysteresis enabled
 * A failed meas keeps the 1e9 placed before it, which fails the window check.
-tran 200n 800u
+tran 200n 200u
 let up = 1e9
 let dn = 1e9
 meas tran up find v(inp) when v(out)=$&half rise=1
@@ -79,7 +81,7 @@ set dn_val = $&dn
 * trip points, hysteresis disabled
 alterparam hd=1
 reset
-tran 200n 800u
+tran 200n 200u
 let up = 1e9
 let dn = 1e9
 meas tran up find v(inp) when v(out)=$&half rise=1
