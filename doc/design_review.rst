@@ -10,10 +10,14 @@ Design review
 
 The plan was reviewed against the specification before design work, and a
 second reading of the plan found two more cases, in the search and in the
-settling of the threshold. Each finding is listed below with its
+settling of the threshold. The first whole circuit was then reviewed again
+(R8 to R14). Each finding is listed below with its
 failing case, its severity, the fix taken and the run that covers it. Outcomes
-are from the schematic runs of ``signoff sim signoff/laddertrip.toml`` at tt,
-ss_cold and ff_hot, without mismatch unless a row says so.
+of R1 to S2 are from the schematic runs of ``signoff sim
+signoff/laddertrip.toml`` at tt, ss_cold and ff_hot, without mismatch unless a
+row says so. Outcomes of R8 to R14 are from one ``signoff run
+signoff/laddertrip.toml`` with lt_core extracted (section 4), unless a row
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -108,24 +112,114 @@ ss_cold and ff_hot, without mismatch unless a row says so.
      - settle bench (row code_change_settling), powerup bench
      - Met. Settling 0.81 us worst (ff_hot), start-up 12.3 us worst
        (ss_cold).
+   * - R8
+     - The ladder's leg widths (53 to 168 um against a 160 um unit) null an
+       error of the kit's model, not of the device. Solved as a network of
+       W/L conductances they give DNL +1.87 LSB at code 32 and INL -1.05 to
+       +1.05 LSB.
+     - Blocks rows 1 and 2 in silicon
+     - A unit of eight nfet_01v8 segments of 48/1.5 in series (W/L 4,
+       576 um2), where only the top segment pinches off and the model keeps
+       the difference form. Every leg, series element and the termination is
+       a whole unit, with no width correction. The gate area on VG fell from
+       about 51,600 to 21,066 um2.
+     - ladder_law bench (rows law_dnl_max to law_inl_min), dnl rows at every
+       corner and over 40 seeds, ``make unit_sweep``
+     - Met. ladder_law gives DNL and INL of 0.000 LSB. DNL -0.073 to +0.135
+       LSB over the corners, -0.232 to +0.140 LSB over 40 seeds at ss_cold,
+       INL -0.072 to +0.129 LSB. Before the fix ladder_law missed all four
+       law rows on the first netlist.
+   * - R9
+     - Start-up misses 20 us once the reference arrives with the supply
+       (21.8 us at ss_cold, code 32).
+     - Blocks the start-up row
+     - The bench reference follows VDD and is fed from it. The lighter VG
+       line (R8) and lt_start's injector, which charges VG until the bias has
+       formed and then turns off, bring start-up back.
+     - powerup bench, codes 1 and 32; supply bench (row injector_off)
+     - Met. Start-up 12.9 to 14.7 us (worst tt), injector off to 6e-11 nA.
+       The crossing ff_rc_high gives 20.4 us and is open (doc/crossings.rst).
+   * - R10
+     - The powerup bench cannot fail on TRIP's level.
+     - Makes the start-up row unfalsifiable
+     - Every case must end on its expected side, or the bench gives no
+       figure. Cases above the threshold, 20 mV below it and inside the
+       hysteresis band, at codes 1 and 32.
+     - powerup bench
+     - Met. Every case ends on its side at the three corners. With READY tied
+       high the in-band cases ended high and the bench gave no figure.
+   * - R11
+     - TRIP powers up tripped and holds there, and is high with IREF absent.
+     - False trip at power-up
+     - lt_start releases READY only after the bias detectors have seen VG
+       form and a timer has run. Until then lt_comp's latch is held on its
+       untripped side and TRIP low, with no bias needed.
+     - powerup bench (row powerup_hold), with a case with IREF absent
+     - Met. TRIP stays at or below 0.060 V (ss_cold) wherever it must stay
+       low, including the case with IREF absent.
+   * - R12
+     - With HYST_DIS high and SENSE at DC, TRIP can rest mid-rail and the
+       minimum-length output inverter draws crowbar current, 77 to 81 uA for
+       the whole circuit.
+     - Blocks the supply row at the worst input
+     - Output inverter of 0.42/1 and 0.42/4 devices.
+     - supply bench, SENSE ramped slowly through the threshold with HYST_DIS
+       high at codes 32 and 63 (row supply_sweep_peak)
+     - Met. Peak 61.1 uA at ff_hot, supply current 53.8 uA at tt. With the
+       old inverter the same bench gave 80.3 uA.
+   * - R13
+     - The 1 us search step was never run with the comparator.
+     - Costs the search margin
+     - The settle bench carries the whole circuit and times TRIP's decision
+       into codes 1, 2 and 8 at 1 and 4 mV with HYST_DIS high. A long device
+       across each hysteresis switch keeps the test-mode trip point within
+       0.25 mV of the threshold.
+     - settle bench (row search_step_decision)
+     - Missed with lt_core extracted: 1.14 us at ff_hot and 1.07 us at tt,
+       0.85 us at ss_cold (0.73 us on the schematic with the first mirror). In
+       signoff/pending, with code_change_settling (1.31 us at ff_hot), note
+       "Settling on the extracted core".
+   * - R14
+     - Systematic gain of +0.4 to +1.5 % and a gain sigma of 1.1 % (40 seeds,
+       ss_cold) miss the yield stretch row.
+     - Misses a stretch row
+     - Mirror cascodes in their own wells with the body on the source, at
+       45/0.5, so the mirror devices stay saturated at code 63. Mirror
+       devices of 4.5/5, and a keep-alive leg of about 0.2 LSB for settling.
+     - dnl bench (rows gain_error at every corner, gain_sigma over 40 seeds
+       at ss_cold)
+     - gain_error met, +0.11 to +0.29 %. gain_sigma missed, 1.15 % over 40
+       seeds at ss_cold after three recorded attempts (note "Gain sigma
+       against code-change settling"), in signoff/pending.
 
 2. Division error of the kit's models
 -------------------------------------
 
-In moderate inversion the kit's source-referenced models split the current
-unequally at every ladder node, so the MSB leg took 33.3 of 64 parts with
-units of W/L 10/15. In weak inversion the error has the other sign and almost
-the same size at every corner. The legs and the termination therefore take
-widths that null it at tt: 53, 83.5, 117, 145, 162 and 168 um from the LSB
-end, with 53 um for the termination and two 160 um units in each series
-element, all at L = 10 um.
+Division is exact only when every unit carries f(VS) - f(VD) of one
+function. The kit's nfet_01v8 model departs from that form near pinch-off,
+so a single long device a unit leaves errors of several percent on the upper
+bits and 10 to 30 % on bit 0 at nominal ratios, and no single-device L and
+W/L met the DNL rows at the three corners together (``make unit_sweep``, note
+"Ladder unit sweep"). The first circuit hid the error with leg widths of 53
+to 168 um, which the charge-sheet law shows would fail in silicon (R8).
+
+In a stack of equal segments only the top segment pinches off, and the
+model's error falls about in proportion to the number of segments. Under the
+charge-sheet law a stack is the same as one long device, so the nominal
+ratios hold on the device law and on the model alike. The unit of eight
+48/1.5 segments was sized for the mismatch rows, 40 seeds at ss_cold, with
+about a quarter LSB left for the extracted core. The replica in lt_bias
+uses the same stack. A unit split into two 24 um stacks, drawn on two rows,
+moved the endpoint gain by 0.6 % against the replica's 48 um stack in the
+model (note "Core layout"), so every unit is one 48 um stack.
 
 3. Changes to the plan
 ----------------------
 
-Three changes were made to the plan after the review. The first two open the
-two bias loops to a bench and leave the circuit's function as it was; the
-third adds a device. They have not been through a separate review. They are
+The changes below were made to the plan after the first review. The first
+two open the two bias loops to a bench and leave the circuit's function as it
+was. The first three were part of the second review. The last three come
+from its fixes and have not been through a review of their own. They are
 listed below with their reason.
 
 .. list-table::
@@ -144,7 +238,58 @@ listed below with their reason.
        ties it to X1.
      - The mirror-input loop can then be broken in a bench.
      - loops bench, every whole-circuit bench
-   * - lt_ladder has a keep-alive leg, nfet_01v8 0.42/16.8 at VG, sinking
-       about 0.05 LSB from IO1 at every code.
-     - Case S2: changes into code 1 took 1.42 us to settle.
+   * - lt_ladder has a keep-alive leg at VG, sinking current from IO1 at
+       every code. It is now six nfet_01v8 segments of 1.68/16.8 in series,
+       about 0.2 LSB.
+     - Case S2: changes into code 1 took 1.42 us to settle. The larger
+       current holds settling with the mirror of R14.
      - settle bench, dnl bench
+   * - lt_comp has a seventh port, READY, and the new cell lt_start drives
+       it from VG and VTAIL.
+     - R11: TRIP held low until the bias and VTH are valid.
+     - powerup bench, every whole-circuit bench
+   * - The ladder, its steering and drivers, the cascode pair and the mirror
+       form one drawn cell, lt_core. The replica stays in lt_bias.
+     - The core is simulated as extracted in every whole-circuit bench. The
+       replica outside the core is an open risk for the gain against the
+       ladder under gradients, which no run covers.
+     - every whole-circuit bench, signoff/lt_core.toml
+   * - The mirror cascodes sit in their own n-wells, tied to their sources.
+     - R14: headroom of the mirror devices at code 63.
+     - dnl bench, ladder bench
+
+4. Drawn core
+-------------
+
+lt_core holds the ladder with its steering switches and drivers, the cascode
+pair and the mirror. layout/lt_core.py draws it with Magic's device
+generators from the cell netlists, in rows, and wires each row through its
+own channel of metal 3 tracks to metal 4 spines on the left. It is shown in
+doc/lt_core.png, drawn from the GDS by layout/plot_core.py (``make
+core_png``).
+
+The rows are placed for matching as follows.
+
+========================  ========================================================
+Row                       Placement
+========================  ========================================================
+Ladder, two rows          17 units and dummies in two rows of nine slots. The two
+                          units of each series element sit at slots mirrored
+                          through the middle of the array; the legs and the
+                          termination take the middle columns, the MSB leg in the
+                          centre. Dummies close both ends of each row.
+Steering                  Switches, keep-alive leg and the rail cascode pair, the
+                          pair split in halves as ABBA.
+Drivers                   NMOS and PMOS rows of the six code drivers.
+Mirror                    Input, output and dummy-input sides as ABCCBA by finger,
+                          dummies at both ends.
+Mirror cascodes           Split in halves as ABCCBA, each half in its own n-well
+                          strapped to its source.
+========================  ========================================================
+
+The single-unit legs cannot be common-centroid without splitting a unit,
+and a split unit no longer matched the replica in the model (section 2).
+Their gradient error is not covered by any run, because the kit's mismatch
+model has no gradient term. The planted layout fault
+(tests/faults/layout_mirror_well.patch) ties the mirror row's well strap to
+VSS, which LVS catches.

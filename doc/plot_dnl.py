@@ -43,7 +43,7 @@ def main():
         axis.axhline(0, color="grey", linewidth=0.5)
         axis.grid(alpha=0.3)
     top.legend(fontsize=8, ncol=3)
-    top.set_title("Rising trip points, schematic, signoff run dnl bench", fontsize=9)
+    top.set_title("Rising trip points, lt_core extracted, signoff run dnl bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/dnl.png", dpi=90)
 

@@ -15,62 +15,81 @@ search in test mode.
 ```
            IREF                 CODE[5:0] (from lt_ctrl)
             |                        |
-      +-----v-----+  VG   +----------v----------+ I_o1 +------------+ I_o1 +-----------+
-      |  lt_bias  |------>|      lt_ladder      |----->| lt_cascode |----->| lt_mirror |
-      | replica,  |  VCN  | 17 units, steering, | I_o2 |  pair      | I_o2 | wide-swing|
-      | cascode   |------------------------------------>            |--> dummy input   |
-      | biases    |  VBP  | keep-alive leg      |      +------------+      +-----+-----+
-      |           |---------------------------------------------------------->  | copy
-      |           | VTAIL                                                        v
-      |           |---------------+            SENSE ----+              VTH +----------+
-      +-----------+               |                      |   +--------------| lt_rth   |
-                                  v                      v   v              | 62.5 kOhm|
-                            +----------------------------------+            +----------+
-       HYST_DIS ----------->|            lt_comp               |----> TRIP      |
-                            +----------------------------------+      lt_tmux --+--> ATB
-                                                                 ATB_EN --^
+      +-----v-----+  VG   +----------v-------------------------------------------+
+      |  lt_bias  |------>| lt_core (drawn)                                      |
+      | replica,  |  VCN  |  lt_ladder --I_o1/I_o2--> lt_cascode --> lt_mirror   |
+      | cascode   |------>|  17 stacked units,        pair           wide-swing  |
+      | biases    |  VBP  |  steering, keep-alive                    + dummy in  |
+      |           |------>+---------------------------------------------+--------+
+      |           | VTAIL                                               | copy
+      |           |---------------+-----------------+                   v
+      +-----------+               |                 |          VTH +----------+
+            ^ VG                  v                 v     +--------| lt_rth   |
+      +-----+-----+   READY +-----------------------------+        | 62.5 kOhm|
+      | lt_start  |-------->|          lt_comp            |        +----------+
+      | hold,     |         |  SENSE --> +   HYST_DIS     |----> TRIP  |
+      | injector  |         +-----------------------------+      lt_tmux --> ATB
+      +-----------+                                            ATB_EN --^
 ```
 
 ## 2. Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one
-run of `signoff run signoff/laddertrip.toml` at tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and
-cap low). Mismatch rows use signoff's 40 fixed seeds. The worst value over
-corners, bench parameters and samples is given.
+Every figure below is from one run of `signoff run signoff/laddertrip.toml`
+with lt_core extracted (layout from layout/lt_core.py, parasitic
+capacitance) and the other cells on the schematic, at tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
+res and cap low). The comparator rows come from `signoff sim
+signoff/laddertrip.toml comp` after that bench's ramp was made faster, on the
+same circuit. Mismatch rows use signoff's 40 fixed seeds. The worst value
+over corners, bench parameters and samples is given.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| DNL, largest | <= 0.5 LSB | 0.147 LSB | ff_hot | dnl |
-| DNL, smallest | >= -0.5 LSB | -0.096 LSB | ss_cold | dnl |
-| DNL, worst of 40 seeds | within +-0.5 LSB | +0.126 / -0.284 LSB | ss_cold | dnl |
-| Least step (monotonic), worst of 40 seeds | >= 0 LSB | 0.716 LSB | ss_cold | dnl |
-| INL after endpoint fit | within +-1 LSB | -0.336 LSB | ff_hot | dnl |
-| Comparator offset sigma, 40 seeds | <= 4 mV | 1.86 mV | ss_cold, vth 0.49 V | comp |
-| Hysteresis | 4 to 20 mV | 8.83 to 10.56 mV | ff_hot / ss_cold | comp |
-| Hysteresis with HYST_DIS high | <= 1 mV | 0.03 mV | ss_cold | comp |
-| Delay at 10 mV overdrive, rise / fall | <= 250 ns (stretch 120 ns) | 106.0 / 106.2 ns | ff_hot, vth 0.49 V | delay |
-| Search result less own rising trip code | within +-1 code | +1 code | ss_cold, 100 mV | search |
+| DNL, largest | <= 0.5 LSB | 0.135 LSB | tt | dnl |
+| DNL, smallest | >= -0.5 LSB | -0.073 LSB | ss_cold | dnl |
+| DNL, worst of 40 seeds | within +-0.5 LSB | +0.140 / -0.232 LSB | ss_cold | dnl |
+| Least step (monotonic), worst of 40 seeds | >= 0 LSB | 0.768 LSB | ss_cold | dnl |
+| INL after endpoint fit | within +-1 LSB | -0.072 to +0.129 LSB | tt / ff_hot | dnl |
+| Comparator offset sigma, 40 seeds | <= 4 mV | 1.93 mV | ss_cold, vth 0.49 V | comp |
+| Hysteresis | 4 to 20 mV | 9.26 to 10.86 mV | ff_hot / ss_cold | comp |
+| Hysteresis with HYST_DIS high | <= 1 mV | 0.375 mV | ff_hot, vth 0.49 V | comp |
+| Delay at 10 mV overdrive, rise / fall | <= 250 ns (stretch 120 ns) | 116.0 / 111.1 ns | ff_hot, vth 0.49 V | delay |
+| Search result less own rising trip code | within +-1 code | +1 code | tt, 100 mV | search |
 | Search time, start to done | <= 10 us | 8.0 us | every corner | search |
-| Supply current, VDD pin plus IREF | <= 70 uA | 52.6 uA | tt | supply |
-| Whole circuit, trip points at codes 13, 32, 51 | <= 2 LSB | 1.23 LSB (tt), 1.39 LSB (ff_hot) | | trip |
-| Start-up after a 10 us supply ramp | <= 20 us | 12.3 us | ss_cold | powerup |
-| Phase margin, replica-bias and mirror-input loops | >= 60 deg | 79.6 deg | tt, code 63, mirror | loops |
+| Supply current, VDD pin plus IREF | <= 70 uA | 53.8 uA | tt | supply |
+| Whole circuit, trip points at codes 13, 32, 51 | <= 2 LSB | 1.06 LSB (tt), 1.09 LSB (ff_hot) | | trip |
+| Start-up after a 10 us supply ramp, reference rising with VDD | <= 20 us | 14.7 us | tt | powerup |
+| Phase margin, replica-bias and mirror-input loops | >= 60 deg | 79.2 deg | ss_cold | loops |
 | Controller bench failures | 0 | 0 | | ctrl_tb |
 | Controller outputs unknown after reset (Icarus) | 0 | 0 | | ctrl_reset |
 | Controller setup / hold slack, 5 % derate, ss and ff Liberty | >= 0 ns | 597.1 / 0.166 ns | fast corner for hold | ctrl_flow |
 | Controller routing violations (sky130hd flow) | 0 | 0 | | ctrl_flow |
-| Threshold settling after a code change | <= 1 us (project row) | 0.81 us | ff_hot | settle |
-| Leg margin above saturation voltage | >= 0.1 V (project row) | 0.148 V | ss_cold | ladder |
+| Threshold settling after a code change | <= 1 us (project row) | **1.31 us, missed** | ff_hot | settle |
+| Test-mode decision after a search step | <= 1 us (project row) | **1.14 us, missed** | ff_hot | settle |
+| Endpoint gain error | within +-0.3 % (project row) | +0.29 % | ff_hot | dnl |
+| Gain sigma, 40 seeds | <= 0.6 % (project row) | **1.15 %, missed** | ss_cold | dnl |
+| TRIP during power-up where it must stay low | <= 0.2 V (project row) | 0.060 V | ss_cold | powerup |
+| Supply peak, HYST_DIS high, SENSE through the threshold | <= 70 uA (project row) | 61.1 uA | ff_hot | supply |
+| lt_start injector after start-up | <= 1 nA (project row) | 6e-11 nA | ff_hot | supply |
+| Ladder sizes under the charge-sheet law, DNL and INL | within the DNL and INL limits (project rows) | 0.000 LSB | | ladder_law |
+| Leg margin above saturation voltage | >= 0.1 V (project row) | 0.169 V | ss_cold | ladder |
 | Rail split | <= 0.2 V (project row) | 0.166 V | ff_hot | ladder |
-| Input pair V_SD at SENSE = -0.1 V | >= 0.1 V (project row) | 0.244 V | ff_hot | comp |
+| Input pair V_SD at SENSE = -0.1 V | >= 0.1 V (project row) | 0.242 V | ff_hot | comp |
 
+The ladder bench runs lt_bias, lt_ladder, lt_cascode and lt_mirror as
+schematics, because it reads device parameters that extraction renumbers.
 The DNL and INL of the three corners are plotted in doc/dnl.png, made from the
 same run's dnl sweeps by doc/plot_dnl.py.
 
-Not yet measured, and listed in signoff/pending: the Python model and its
-agreement and yield rows. The core layout is not drawn, so no row has been
-run on an extracted netlist.
+The drawn core alone is judged by `signoff run signoff/lt_core.toml`: DRC
+clean in Magic's and KLayout's decks, LVS matched, and the DNL of its output
+current over all 64 codes from operating points at the three corners. Its
+layout is shown in doc/lt_core.png, drawn from the GDS by layout/plot_core.py.
+The corner crossings, run outside CI, are in doc/crossings.rst.
+
+Open, and listed in signoff/pending: the settling rows and the gain sigma
+above, two crossing results, and the Python model with its agreement and
+yield rows.
 
 ## 3. Pins
 
@@ -94,11 +113,12 @@ start to done.
 
 ## 4. Use
 
-The project needs these tools on the PATH: ngspice 45, Verilator, Icarus, make,
-Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this
-workplace. Only a run of `signoff` whose last line reads SIGNOFF PASS is
-signed off. At present the last line is SIGNOFF OPEN, because the items in
-signoff/pending are not built yet.
+The project needs these tools on the PATH: ngspice 45, Verilator, Icarus,
+Magic, Netgen, KLayout, make, Python 3 with NumPy and pytest, and `signoff`,
+the sign-off command of this workplace. Only a run of `signoff` whose last
+line reads SIGNOFF PASS is signed off. At present the last line of
+signoff/laddertrip.toml is SIGNOFF OPEN, because the items in signoff/pending
+are not met or not built yet.
 
 Two commands do all the set-up:
 
@@ -106,6 +126,10 @@ Two commands do all the set-up:
 |---|---|
 | `make search` | builds the controller library and runs the whole-circuit search at tt for SENSE at 250 mV, printing the search result (result) and the part's own rising trip code (own_code) |
 | `make test` | runs the pytest suite, prints signoff/pending, then runs `signoff run` on every configuration in signoff/ |
+| `make layout` | draws lt_core into build/layout/lt_core.gds (part of `make build`) |
+| `make core_png` | renders doc/lt_core.png from that GDS (needs KLayout's Python module) |
+| `make crossings` | runs the corner crossings of doc/crossings.rst, outside CI |
+| `make unit_sweep`, `make unit_mismatch` | the ladder unit sweeps of the note "Ladder unit sweep", outside CI |
 
 `.ci/run` installs what these need and calls `make build` and `make test`.
 One bench at one corner runs with, for example,
@@ -116,10 +140,13 @@ One bench at one corner runs with, for example,
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE, and the top level |
+| layout/ | the layout script of lt_core and its picture script |
+| crossings/ | the corner-crossing configuration, outside CI |
+| sweeps/ | the ladder unit sweep deck and script |
 | rtl/ | lt_ctrl.sv |
 | flow/ | the controller's OpenROAD flow settings, constraints and slack script |
 | benches/ | ngspice decks, post scripts, the d_cosim wrapper, shared bench parts |
-| laddertrip/ | Python trip-point, DNL and INL code |
-| signoff/ | laddertrip.toml, the copy of the locked limits, pending |
+| laddertrip/ | Python trip-point, DNL and INL code, and the charge-sheet solution of the ladder |
+| signoff/ | laddertrip.toml, lt_core.toml, the copy of the locked limits, pending |
 | tests/ | pytest, the controller bench, test cases, planted faults |
 | doc/ | datasheet, design review, design notes |
