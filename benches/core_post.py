@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from laddertrip.linearity import CODES, SweepError, linearity
+from laddertrip.runfolder import fail
 
 R_TH = 62.5e3   # Ohm, turns the current into the threshold it sets
 
@@ -42,13 +43,14 @@ def read_currents(path):
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("core_post", "no run folder: give DIR or set SIGNOFF_DIR")
     try:
-        currents = read_currents(folder / "run.log")
+        currents = read_currents(Path(folder) / "run.log")
         result = linearity([current * R_TH for current in currents])
     except SweepError as error:
-        print(f"core_post: error: {error}", file=sys.stderr)
-        sys.exit(1)
+        fail("core_post", str(error))
     print(f"dnl_max_lsb = {result.dnl_max:.4f}")
     print(f"dnl_min_lsb = {result.dnl_min:.4f}")
     print(f"inl_max_lsb = {result.inl_max:.4f}")

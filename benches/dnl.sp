@@ -60,10 +60,10 @@ xload trip vdd bench_load
 * and the largest hysteresis, so the latch starts low. VTH is first guessed
 * from the codes already run, and a ramp whose VTH lands more than 4 mV from
 * the guess is run again around the VTH it found, so a short ramp follows the
-* part whatever its gain error or DNL. A DC sweep would not do: in the kit's compatibility mode
-* every point restarts from gmin stepping and forgets the latch state. At
-* 10 mV/us the comparator delay moves every trip point by about the same
-* 1 mV, which DNL and the endpoint gain do not see.
+* part whatever its gain error or DNL. A DC sweep would not do: in the kit's
+* compatibility mode every point restarts from gmin stepping and forgets the
+* latch state. At 10 mV/us the comparator delay moves every trip point by
+* about the same 1 mV, which DNL and the endpoint gain do not see.
 
 .control
 set num_threads=1
@@ -73,6 +73,7 @@ save sense trip xdut.vth
 let code = 0
 let vth_last = 0
 let vth_zero = 0
+let tstop = 0.3u + 0.04/10k
 while code < 64
   setplot const
   let bit0 = code - 2*floor(code/2)
@@ -94,10 +95,8 @@ while code < 64
   if code > 1
     let guess = vth_last + (vth_last - vth_zero)/(code - 1)
   end
-  let tstop = 0.3u + 0.04/10k
   let base = guess + 0.002
   alter vbase dc = $&base
-  alter vwin dc = 0.02
   tran 20n $&tstop 0.3u 50n
   let vth_tran = v(xdut.vth)[length(v(xdut.vth)) - 1]
   setplot const
