@@ -202,6 +202,13 @@ def read_ladder(path):
 
 def leg_currents(devices):
     """Currents of legs 0 to 5 and of the termination, as parts of their total."""
+    legs, termination = leg_levels(devices)
+    total = legs.sum() + termination
+    return legs / total, termination / total
+
+
+def leg_levels(devices):
+    """Currents of legs 0 to 5 and of the termination, in W/L times F(VSS)."""
     inner = sorted({device.source for device in devices.values()} - {GROUND})
     index = {node: i for i, node in enumerate(inner)}
 
@@ -243,7 +250,7 @@ def leg_currents(devices):
     for bit in range(BITS):
         if not legs[bit] > 0:
             raise LawError(f"leg {bit} carries no current")
-    return legs / total, termination / total
+    return legs, termination
 
 
 def thresholds(legs, lsb=LSB):
