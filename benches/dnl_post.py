@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# dnl_post.py  DNL, INL and least step of the dnl bench
+# dnl_post.py  DNL, INL and least step of the threshold
 # ==============================================================================
 
 import sys

@@ -1,6 +1,6 @@
 ladder bench: leg saturation margin and rail split of the core
 * ==============================================================================
-* ladder.sp  leg drain margin over pinch-off at codes 1, 32, 63
+* ladder.sp  leg drain margin over pinch-off at three codes
 * ==============================================================================
 
 .include ../cells/lt_bias.spice

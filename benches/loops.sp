@@ -1,6 +1,6 @@
 loops bench: phase margin of the replica-bias and mirror-input loops
 * ==============================================================================
-* loops.sp  loop gain by double injection at codes 1 and 63
+* loops.sp  double-injection loop gain at codes 1 and 63
 * ==============================================================================
 
 .include ../cells/lt_bias.spice

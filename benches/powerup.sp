@@ -1,6 +1,6 @@
 powerup bench: threshold and TRIP after a supply ramp, reference following VDD
 * ==============================================================================
-* powerup.sp  start-up of the whole circuit at codes 1 and 32
+* powerup.sp  whole-circuit start-up at codes 1 and 32
 * ==============================================================================
 
 .include ../cells/laddertrip.spice

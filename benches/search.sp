@@ -1,6 +1,6 @@
 search bench: test-mode search of the whole circuit through d_cosim
 * ==============================================================================
-* search.sp  trip code search, its time, and the part's own trip code
+* search.sp  test-mode trip code search and its duration
 * ==============================================================================
 
 .include ../cells/laddertrip.spice

@@ -1,6 +1,6 @@
 trip bench: whole circuit in normal mode at codes 13, 32 and 51
 * ==============================================================================
-* trip.sp  rising and falling trip points of the whole circuit
+* trip.sp  rising and falling trip points, whole circuit
 * ==============================================================================
 
 .include ../cells/laddertrip.spice

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot_dnl.py  DNL and INL plot from a sign-off run's dnl bench
+# plot_dnl.py  DNL and INL plot of the dnl bench
 # ==============================================================================
-# Writes doc/dnl.png from the dnl sweeps of build/signoff/laddertrip, the folder
-# of the last `signoff run signoff/laddertrip.toml`.
 
 import sys
 from pathlib import Path
@@ -17,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from laddertrip.linearity import CODES, linearity, read_sweep, trip_point
 
+# corners and sweeps of the last signoff run
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 RUN     = ROOT / "build/signoff/laddertrip/spec/dnl"
 

@@ -1,12 +1,12 @@
 # ==============================================================================
-# check.tcl  lt_ctrl slack at one corner with a 5 % derate
+# check.tcl  lt_ctrl slack with a 5 % derate
 # ==============================================================================
 # Run as: openroad -exit flow/check.tcl with RESULTS, LIB and CORNER set.
 
-read_db     $::env(RESULTS)/6_final.odb
+read_db      $::env(RESULTS)/6_final.odb
 read_liberty $::env(LIB)
-read_spef   $::env(RESULTS)/6_final.spef
-read_sdc    $::env(RESULTS)/6_final.sdc
+read_spef    $::env(RESULTS)/6_final.spef
+read_sdc     $::env(RESULTS)/6_final.sdc
 set_propagated_clock [all_clocks]
 
 # on-chip variation on cells and nets

@@ -1,5 +1,5 @@
 # ==============================================================================
-# runfolder.py  run folder, supply and sweep files of a bench post script
+# runfolder.py  bench run folder, supply and sweep files
 # ==============================================================================
 
 import argparse

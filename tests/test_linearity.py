@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_linearity.py  trip-point, DNL and INL code and bench post scripts
+# test_linearity.py  tests of trip points, DNL, INL and post scripts
 # ==============================================================================
 
 import os

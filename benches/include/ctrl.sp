@@ -1,11 +1,8 @@
 * ==============================================================================
-* ctrl.sp  test controller through d_cosim, with bridges and pin buffers
+* ctrl.sp  d_cosim test controller with bridges and buffers
 * ==============================================================================
-* The library comes from `make cosim`. Controller outputs reach the analog pins
-* through dac bridges with 3 ns edges and kit buffers; TRIP returns through an
-* adc bridge. Nodes: clk rst_n test_en start ci5..ci0 atb_req in, trip from the
-* circuit, d0..d5 atben to the circuit, r5..r0 done out.
 
+* controller library from make cosim
 .model lt_ctrl_model d_cosim (simulation="$ROOT/build/cosim/lt_ctrl_cosim.so" delay=3n)
 .model to_digital adc_bridge (in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=2n fall_delay=2n)
 .model to_analog  dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}

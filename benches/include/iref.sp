@@ -1,5 +1,5 @@
 * ==============================================================================
-* iref.sp  bench reference current, 0.5 V across an lt_rth copy
+* iref.sp  bench reference current, 0.5 V across lt_rth
 * ==============================================================================
 
 * Bench only, modelled on the chip's bandgap. The reference voltage stays at

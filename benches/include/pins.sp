@@ -1,5 +1,5 @@
 * ==============================================================================
-* pins.sp  bench drivers and loads for the digital and analog pins
+* pins.sp  bench drivers and loads of the pins
 * ==============================================================================
 
 * Digital input through a kit buffer, as the chip's logic would drive it
