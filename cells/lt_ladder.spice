@@ -7,8 +7,6 @@
 * ------------------------------------------------------------------------------
 * Ladder units
 * ------------------------------------------------------------------------------
-* Every leg, series element and the termination is one lt_ladder_unit, at the
-* nominal ratios of 1, 2 and 1 units. Node 1 is VSS.
 
 * legs, MSB on VSS
 xl5  l5  VG VSS VSS lt_ladder_unit
@@ -30,9 +28,9 @@ xs4b n5  VG n4  VSS lt_ladder_unit
 xs5a n6  VG n5  VSS lt_ladder_unit
 xs5b n6  VG n5  VSS lt_ladder_unit
 
-* Keep-alive leg, about 0.2 LSB into IO1 at every code. It holds the mirror
-* gate line near conduction at code 0, so a change into code 1 settles within
-* 1 us; the threshold moves up by the same 0.2 LSB at every code.
+* keep-alive leg, about 0.2 LSB into IO1
+* It holds the mirror gate near conduction at code 0, so a change into code 1
+* settles within 1 us. The threshold rises by the same 0.2 LSB at every code.
 xk   IO1 VG VSS VSS lt_ladder_keep
 
 * termination, always to IO2
@@ -41,8 +39,8 @@ xt   IO2 VG n6  VSS lt_ladder_unit
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-* W/L 2/0.5 drops under 20 mV at the MSB's 4.7 uA. L 0.5 keeps the off leakage
-* of the idle switch far below 0.03 LSB at ff_hot.
+* L is 0.5 rather than the minimum to keep the idle switch's leakage far below
+* 0.03 LSB at ff_hot.
 
 xa5 IO1 g5 l5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb5 IO2 h5 l5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -73,8 +71,8 @@ xd0 D0 g0 h0 VDD VSS lt_ladder_drive
 * ------------------------------------------------------------------------------
 * Switch driver of one leg
 * ------------------------------------------------------------------------------
-* Both outputs rise fast and fall slowly (weak long pull-down), so the two
-* switches of a leg overlap at every change and the leg drain is never open.
+* The long pull-downs make both outputs fall slowly, so the two switches of a
+* leg overlap at every change and the leg drain never floats.
 
 .subckt lt_ladder_drive D G H VDD VSS
 xpc C D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -88,13 +86,9 @@ xnh H D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps
 * ------------------------------------------------------------------------------
 * Ladder unit
 * ------------------------------------------------------------------------------
-* Eight nfet_01v8 segments of 48/1.5 in series, W/L 4 and 576 um2 of gate for
-* the unit. The kit's model departs from the difference form f(VS) - f(VD)
-* near pinch-off, so one long device a unit would leave up to 5 % on the upper
-* bits and 10 to 30 % on bit 0 at nominal ratios. In a stack only the top
-* segment pinches off, and the error falls about eightfold. The inner
-* diffusions are shared and carry no contacts. The replica in lt_bias uses the
-* same stack, so a unit must never be split into narrower stacks here alone.
+* The unit is a stack because the kit's model departs from the difference form
+* near pinch-off, and in a stack only the top segment pinches off. This cuts the
+* division error about eightfold. lt_bias_unit must keep the same stack.
 
 .subckt lt_ladder_unit D G S B
 xu1 D  G u1 B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
@@ -110,8 +104,8 @@ xu8 u7 G S  B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
 * ------------------------------------------------------------------------------
 * Keep-alive device
 * ------------------------------------------------------------------------------
-* Six 1.68/16.8 segments in series, W/L 1/60, for about 1/160 of a unit's
-* saturated current. The kit has no single nfet_01v8 long enough.
+* Six segments in series give W/L 1/60, because no single nfet_01v8 bin is
+* long enough.
 
 .subckt lt_ladder_keep D G S B
 xk1 D  G k1 B sky130_fd_pr__nfet_01v8 w=1.68 l=16.8 ad=0.49 as=0.49 pd=3.94 ps=3.94
