@@ -10,34 +10,34 @@
 * Same 17 units as lt_ladder with every leg on the replica rail R, each through
 * an always-on switch like the ladder's, so the ladder total equals IREF.
 
-xl5  l5 VG VSS VSS lt_bias_unit
-xl4  l4 VG n2  VSS lt_bias_unit
-xl3  l3 VG n3  VSS lt_bias_unit
-xl2  l2 VG n4  VSS lt_bias_unit
-xl1  l1 VG n5  VSS lt_bias_unit
-xl0  l0 VG n6  VSS lt_bias_unit
-xs1a n2 VG VSS VSS lt_bias_unit
-xs1b n2 VG VSS VSS lt_bias_unit
-xs2a n3 VG n2  VSS lt_bias_unit
-xs2b n3 VG n2  VSS lt_bias_unit
-xs3a n4 VG n3  VSS lt_bias_unit
-xs3b n4 VG n3  VSS lt_bias_unit
-xs4a n5 VG n4  VSS lt_bias_unit
-xs4b n5 VG n4  VSS lt_bias_unit
-xs5a n6 VG n5  VSS lt_bias_unit
-xs5b n6 VG n5  VSS lt_bias_unit
-xt   R  VG n6  VSS lt_bias_unit
+xl5  l5    VG    VSS VSS lt_bias_unit
+xl4  l4    VG    n2  VSS lt_bias_unit
+xl3  l3    VG    n3  VSS lt_bias_unit
+xl2  l2    VG    n4  VSS lt_bias_unit
+xl1  l1    VG    n5  VSS lt_bias_unit
+xl0  l0    VG    n6  VSS lt_bias_unit
+xs1a n2    VG    VSS VSS lt_bias_unit
+xs1b n2    VG    VSS VSS lt_bias_unit
+xs2a n3    VG    n2  VSS lt_bias_unit
+xs2b n3    VG    n2  VSS lt_bias_unit
+xs3a n4    VG    n3  VSS lt_bias_unit
+xs3b n4    VG    n3  VSS lt_bias_unit
+xs4a n5    VG    n4  VSS lt_bias_unit
+xs4b n5    VG    n4  VSS lt_bias_unit
+xs5a n6    VG    n5  VSS lt_bias_unit
+xs5b n6    VG    n5  VSS lt_bias_unit
+xt   R     VG    n6  VSS lt_bias_unit
 
-xa5 R VDD l5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa4 R VDD l4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa3 R VDD l3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2 R VDD l2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1 R VDD l1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa0 R VDD l0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa5  R     VDD   l5  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa4  R     VDD   l4  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa3  R     VDD   l3  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2  R     VDD   l2  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1  R     VDD   l1  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa0  R     VDD   l0  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica cascode, both rail cascodes' width for the full IREF
-xrc1 IREF VCN R VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xrc2 IREF VCN R VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xrc1 IREF  VCN   R   VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xrc2 IREF  VCN   R   VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * IREF (the cascode drain) and VG (the gates) are joined by the level above,
 * which closes the replica's diode connection there, so that a bench can break
@@ -53,9 +53,9 @@ xrc2 IREF VCN R VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 p
 * sits several UT above the leg's, so the legs keep 0.17 V or more over the
 * saturation voltage there.
 
-xpu  p   VG  VSS VSS lt_bias_unit
-xpq  VCN VCN p   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpp  VCN VTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=7.58 ps=7.58
+xpu  p     VG    VSS VSS lt_bias_unit
+xpq  VCN   VCN   p   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpp  VCN   VTAIL VDD VDD sky130_fd_pr__pfet_01v8     w=3 l=2 ad=0.87 as=0.87 pd=7.58 ps=7.58
 
 * ------------------------------------------------------------------------------
 * PMOS references
@@ -65,10 +65,10 @@ xpp  VCN VTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=7.58 p
 * W/4 of that current. VBP is a small lvt diode on half a copy, so the mirror
 * devices keep 0.15 V or more of source-drain voltage.
 
-xn1  VTAIL VG VSS VSS lt_bias_unit
-xd1  VTAIL VTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2  VBP VG VSS VSS lt_bias_unit w=24
-xd2  VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1  VTAIL VG    VSS VSS lt_bias_unit
+xd1  VTAIL VTAIL VDD VDD sky130_fd_pr__pfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2  VBP   VG    VSS VSS lt_bias_unit                w=24
+xd2  VBP   VBP   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends lt_bias
 

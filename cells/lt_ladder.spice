@@ -42,29 +42,29 @@ xt   IO2 VG n6  VSS lt_ladder_unit
 * L is 0.5 rather than the minimum to keep the idle switch's leakage far below
 * 0.03 LSB at ff_hot.
 
-xa5 IO1 g5 l5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb5 IO2 h5 l5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa4 IO1 g4 l4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb4 IO2 h4 l4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa3 IO1 g3 l3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb3 IO2 h3 l3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2 IO1 g2 l2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2 IO2 h2 l2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1 IO1 g1 l1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1 IO2 h1 l1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa0 IO1 g0 l0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb0 IO2 h0 l0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa5  IO1 g5 l5  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb5  IO2 h5 l5  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa4  IO1 g4 l4  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb4  IO2 h4 l4  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa3  IO1 g3 l3  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb3  IO2 h3 l3  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2  IO1 g2 l2  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2  IO2 h2 l2  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1  IO1 g1 l1  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1  IO2 h1 l1  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa0  IO1 g0 l0  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0  IO2 h0 l0  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Make-before-break drivers
 * ------------------------------------------------------------------------------
 
-xd5 D5 g5 h5 VDD VSS lt_ladder_drive
-xd4 D4 g4 h4 VDD VSS lt_ladder_drive
-xd3 D3 g3 h3 VDD VSS lt_ladder_drive
-xd2 D2 g2 h2 VDD VSS lt_ladder_drive
-xd1 D1 g1 h1 VDD VSS lt_ladder_drive
-xd0 D0 g0 h0 VDD VSS lt_ladder_drive
+xd5  D5  g5 h5  VDD VSS lt_ladder_drive
+xd4  D4  g4 h4  VDD VSS lt_ladder_drive
+xd3  D3  g3 h3  VDD VSS lt_ladder_drive
+xd2  D2  g2 h2  VDD VSS lt_ladder_drive
+xd1  D1  g1 h1  VDD VSS lt_ladder_drive
+xd0  D0  g0 h0  VDD VSS lt_ladder_drive
 
 .ends lt_ladder
 
