@@ -16,9 +16,8 @@ comp  offset, hysteresis and pair headroom of lt_comp
 * ------------------------------------------------------------------------------
 * Bias and threshold
 * ------------------------------------------------------------------------------
-* The threshold node is an lt_rth driven by a current copied from vth across a
-* second lt_rth, so INN sits at vth at every res corner and sees the real
-* 62.5 kOhm and 0.5 pF.
+* INN is an lt_rth fed the current of vth across a second lt_rth, so it sits
+* at vth at every res corner behind the real source impedance.
 
 vdd    vdd   0     {vdd}
 xiref  vdd   iref  bench_iref
@@ -33,13 +32,10 @@ xrth   inn   0     lt_rth
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-* SENSE ramps 40 mV up and back at 0.4 mV/us. A DC sweep is not used because
-* under signoff's hsa compatibility mode every sweep point restarts from gmin
-* stepping and the latch loses its state. The ramp moves each trip point
-* through the comparator's own delay, which cancels in the offset and adds
-* about 0.4 mV to the hysteresis and 0.25 mV to it with HYST_DIS high, on the
-* safe side of the hysteresis_off row. A slower ramp costs run time in every
-* mismatch sample, because lt_bias and its stacked replica are in the deck.
+* SENSE ramps 40 mV up and back at 0.4 mV/us, because a DC sweep would lose
+* the latch state under the hsa compatibility mode. The comparator delay adds
+* about 0.4 mV to the hysteresis (0.25 mV with HYST_DIS high), on the safe
+* side of the hysteresis_off row.
 
 vbase  sense ramp  0
 vramp  ramp  0     pwl(0 {vth-0.02} {ramp} {vth+0.02} {2*ramp} {vth-0.02})

@@ -9,8 +9,8 @@ dnl bench: rising trip point of every code, whole analog circuit
 
 .param vdd=1.8
 
-* Every code starts from an operating point, and the whole circuit always
-* falls back to gmin stepping, so the first Newton attempt is skipped.
+* Skip the first Newton attempt, which always falls back to gmin stepping
+* on the whole circuit.
 .option noopiter
 
 * ------------------------------------------------------------------------------
@@ -55,15 +55,11 @@ xload trip vdd bench_load
 * ------------------------------------------------------------------------------
 * Ramp each code upward through its rising trip point
 * ------------------------------------------------------------------------------
-* Each ramp runs from 18 mV under the code's VTH to 22 mV over it. The start
-* lies below the falling trip point even at four sigma of comparator offset
-* and the largest hysteresis, so the latch starts low. VTH is first guessed
-* from the codes already run, and a ramp whose VTH lands more than 4 mV from
-* the guess is run again around the VTH it found, so a short ramp follows the
-* part whatever its gain error or DNL. A DC sweep would not do: in the kit's
-* compatibility mode every point restarts from gmin stepping and forgets the
-* latch state. At 10 mV/us the comparator delay moves every trip point by
-* about the same 1 mV, which DNL and the endpoint gain do not see.
+* Each ramp starts 18 mV under the guessed VTH, below the falling trip point
+* at four sigma of offset, so the latch starts low. A DC sweep would lose the
+* latch state, because in the kit's compatibility mode every point restarts
+* from gmin stepping. At 10 mV/us the comparator delay shifts every trip point
+* by about the same 1 mV, which DNL and the endpoint gain do not see.
 
 .control
 set num_threads=1
