@@ -2,7 +2,7 @@
 
 laddertrip is a programmable trip comparator for the 1.8 V domain of a SKY130
 power-management chip. A 6-bit code sets a threshold of code x 7.8125 mV, from
-0 to 492 mV, and TRIP goes high when SENSE rises above it. The threshold comes
+0 to 492.2 mV, and TRIP goes high when SENSE rises above it. The threshold comes
 from MOS-only binary current division: a grounded-source ladder of nfet_01v8
 units divides an 8 uA reference, a wide-swing PMOS mirror copies the selected
 sum into a 62.5 kOhm threshold resistor, and a PMOS-input comparator with
@@ -105,11 +105,26 @@ The analog top level is cells/laddertrip.spice. Its pins are listed below.
 | ATB_EN, ATB | input, analog | test mux enable and the threshold test pin |
 | TRIP | output | 1 when SENSE is above the threshold |
 
-The controller rtl/lt_ctrl.sv adds clk (1 MHz), rst_n, test_en, start,
-code_in[5:0], atb_req, result[5:0] and done. In test mode the first trial
-code 100000 is held for three clock cycles and each later bit gets one, so
-done rises 8 cycles after the edge that samples start. ATB_EN is held low from
-start to done.
+The ports of the controller rtl/lt_ctrl.sv are listed below. Its code and
+atb_en outputs drive D0 to D5 and ATB_EN of the analog top level.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 1 MHz test clock |
+| rst_n | input | asynchronous reset, active low |
+| test_en | input | 1 selects test mode |
+| start | input | starts a search while test_en is high |
+| code_in[5:0] | input | code passed to the ladder in normal mode |
+| atb_req | input | request for the ATB test mux |
+| trip | input | TRIP of the comparator |
+| code[5:0] | output | ladder code, code_in in normal mode and the trial code in test mode |
+| atb_en | output | atb_req, held low while a search runs |
+| result[5:0] | output | trip code found by the last search |
+| done | output | 1 from the end of a search until the next start |
+
+In test mode the first trial code 100000 is held for three clock cycles and
+each later bit gets one, so done rises 8 cycles after the edge that samples
+start.
 
 ## 4. Use
 
@@ -120,7 +135,7 @@ line reads SIGNOFF PASS is signed off. At present the last line of
 signoff/laddertrip.toml is SIGNOFF OPEN, because the items in signoff/pending
 are not met or not built yet.
 
-Two commands do all the set-up:
+The make targets of the project are listed below.
 
 | Command | What it does |
 |---|---|
@@ -136,6 +151,8 @@ One bench at one corner runs with, for example,
 `signoff sim signoff/laddertrip.toml dnl --corner tt --samples 0`.
 
 ## 5. Folders
+
+The project is organized in the folders below.
 
 | Folder | Contents |
 |---|---|
