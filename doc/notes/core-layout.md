@@ -1,6 +1,6 @@
 # Core layout: split units, stacked dummies and own-well cascodes
 
-## Units split into two stacks
+## 1. Units split into two stacks
 
 The first two-row ladder drew every unit as two stacks of 24/1.5 segments side
 by side, so that each unit could sit on both rows, mirrored. The schematic
@@ -16,7 +16,7 @@ common-centroid, so they take the middle columns, with the MSB leg in the
 centre.
 
 
-## Dummies of the stacked units
+## 2. Dummies of the stacked units
 
 The first drawing of the stacked ladder failed LVS with 16 transistors more
 in the layout than in the schematic. The end dummies were drawn as the same
@@ -26,7 +26,7 @@ now drawn with every source and drain contacted and tied to VSS, so each of
 its fingers is shorted and ignored. Its poly and diffusion are those of a unit,
 which is all that the end units need from it.
 
-## Cascodes in their own wells
+## 3. Cascodes in their own wells
 
 With the mirror cascodes' bodies on their sources, each cascode needs a well
 of its own. The first try tapped each ring through its own pin into the

@@ -1,26 +1,26 @@
 # DNL ramp too narrow for the mirror's mismatch
 
-## Failure
+## 1. Failure
 
 In the first full sign-off run, sample 38 of the 40 mismatch seeds at
 ss_cold gave no DNL figure: at code 52 TRIP never rose inside the dnl ramp,
 which then spanned 20 mV either side of the ideal threshold.
 
-## Cause
+## 2. Cause
 
 The mirror's gain sigma is near 1.2 % (40 samples at ss_cold), so at high
 codes a 3-sigma part moves its threshold by 15 mV or more. With half the
 hysteresis and the comparator's offset on top, the rising trip point left
 the window.
 
-## Fix
+## 3. Fix
 
 Each code's ramp now runs from 25 mV plus 6 % of the ideal threshold below it
 to as far above, at a fixed 5 mV/us, so every code sees the same comparator
 delay. The next 40-sample run at ss_cold (another draw of seeds) and the CI
 run both gave a figure for every sample.
 
-## Later change
+## 4. Later change
 
 With the stacked ladder units the whole circuit holds about ten times as many
 transistors, and the dnl bench took 4 to 5 minutes a run at tt in place of

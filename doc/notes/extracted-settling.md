@@ -1,6 +1,6 @@
 # Settling on the extracted core
 
-## Failure
+## 1. Failure
 
 With lt_core extracted (parasitic capacitance), the settle bench of one
 `signoff run signoff/laddertrip.toml` gave code_change_settling 1.31 us at
@@ -10,7 +10,7 @@ schematic the same circuit gave 0.95 us at ff_hot. The worst change is from
 code 63 into code 0, then 8 into 0. The crossings ff_rc_high and ff_lv_hot
 gave 1.65 and 1.31 us (doc/crossings.rst).
 
-## Cause
+## 2. Cause
 
 A change into code 0 ends on the keep-alive current alone, which has to
 carry the mirror gate line and the collapsed input cascode back into
@@ -22,7 +22,7 @@ separated by a run. The time goes roughly as
 0.2 to 0.5 LSB would save only about a quarter, while moving every threshold
 up by another 0.3 LSB.
 
-## Attempts
+## 3. Attempts
 
 1. Keep-alive 0.05 LSB, mirror 5/4 (first cut): 1.42 us into code 1 on the
    schematic (note "Slow threshold settling into code 1").
@@ -32,7 +32,7 @@ up by another 0.3 LSB.
 3. Larger mirrors for the gain sigma (the same note, attempts 1 and 2):
    3.2 to 5.8 us, dropped.
 
-## Status
+## 4. Status
 
 Open, in signoff/pending. The fix in view is a keep-alive near 1 LSB whose
 copy is cancelled by matched sinks at the mirror's cascode sources, which

@@ -1,6 +1,6 @@
 # Ladder division error and the stacked unit
 
-## Design
+## 1. Design
 
 Every leg, series element and the termination of lt_ladder is one
 lt_ladder_unit at the nominal ratios (leg 1 unit, series 2 units in parallel,
@@ -19,7 +19,7 @@ C --samples 0`, commit 48e319f) gave the figures below.
 | ss_cold | +0.030        | -0.065        | +0.056        | -0.068        | 1.0055 |
 | ff_hot  | +0.115        | -0.075        | +0.040        | -0.354        | 1.0157 |
 
-## Failure
+## 2. Failure
 
 The first cut used units of W/L 10/15 in moderate inversion and gave DNL near
 +1.6 LSB at code 32 (scratch DC decks with the kit's corner models, not kept).
@@ -31,7 +31,7 @@ Solved under the charge-sheet law they give DNL +1.87 LSB at code 32 and INL
 -1.05 to +1.05 LSB (`python3 -m laddertrip.law` on lt_ladder.spice of commit
 3a4c8d8).
 
-## Cause
+## 3. Cause
 
 In the kit's nfet_01v8 model a single device does not carry f(VS) - f(VD) of
 one function near pinch-off. A unit at VS = 50 mV and VDS = 20 mV carries
@@ -49,7 +49,7 @@ segments, a unit of L 8 um and W/L 6 at tt (rail 0.33 V) shows 6.3, 3.0 and
 0.8 % in the same test against 11.0 % for one device, and the bit errors fall
 in proportion (bit 0 from +17 % to +1.1 %).
 
-## Fix
+## 4. Fix
 
 Each unit is a stack of eight segments. Under the charge-sheet law a stack of
 equal segments is exactly one device of the summed length, so the ratios that
@@ -77,7 +77,7 @@ gains 0.04 LSB for 78 % more gate.
 The VG line now carries 21,066 um2 of gate (ladder 9,792, replica 9,792,
 bias copies 1,440, keep-alive 42) against about 51,600 um2 before.
 
-## Mismatch on the whole circuit
+## 5. Mismatch on the whole circuit
 
 The dnl bench with 40 seeds at ss_cold (`signoff sim signoff/laddertrip.toml
 dnl --corner ss_cold --samples 40 -j 3`, schematic, commit 48e319f, 41

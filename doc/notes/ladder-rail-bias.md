@@ -1,20 +1,20 @@
 # Leg saturation after the change to stacked units
 
-## Failure
+## 1. Failure
 
 With the stacked ladder unit and the rail bias unchanged, the ladder bench
 (codes 1, 32 and 63, samples 0) gave a least leg margin of 0.087 V at tt,
 0.075 V at ss_cold and 0.097 V at ff_hot against the 0.1 V row. The heavy
 rail at code 63 was the worst case each time.
 
-## Cause
+## 2. Cause
 
 Only the top segment of a unit pinches off, and its source sits several UT
 above the leg's own source (about UT ln 8 in weak inversion), so the legs
 need a higher rail than single devices did. VCN was still set for single
 devices, at 0.87 V.
 
-## Attempts
+## 3. Attempts
 
 | Attempt | Rail diode xpq (lvt) | VCN at ss_cold | Leg margin, ss_cold | Cascode margin, ss_cold |
 |---------|----------------------|----------------|---------------------|-------------------------|

@@ -1,19 +1,19 @@
 # Slow threshold settling into code 1
 
-## Failure
+## 1. Failure
 
 The settle bench (core with the bench reference, twelve normal-mode code
 changes) gave 1.42 us at tt for a change from code 0 to code 1, against the
 1 us that a code change may disturb TRIP. Every other change settled to
 0.25 LSB within 0.76 us.
 
-## Cause
+## 2. Cause
 
 At code 0 nothing flows into the mirror input, so the 1.3 pF gate line rests
 near VDD at whatever the leakage allows. Code 1 then moves it by several
 n UT ln(I_1 / I_leak) on only 125 nA.
 
-## Attempt 1 (kept)
+## 3. Attempt 1 (kept)
 
 A keep-alive leg in lt_ladder, nfet_01v8 W/L 0.42/16.8 with its gate on VG,
 sinks about 0.05 LSB from the IO1 rail at every code. It scales with IREF
@@ -25,7 +25,7 @@ the same 0.05 LSB, which the endpoint fit removes from INL.
 The keep-alive was rebuilt as six 0.42/16.8 segments in series when the
 ladder moved to stacked units (note "Keep-alive leg without a model bin").
 
-## Attempt 2 (kept)
+## 4. Attempt 2 (kept)
 
 The mirror for the gain rows (note "Systematic gain of the threshold") has
 wider cascodes, and the collapsed input cascode adds its channel charge to

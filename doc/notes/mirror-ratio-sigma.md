@@ -1,6 +1,6 @@
 # Gain sigma against code-change settling
 
-## Failure
+## 1. Failure
 
 The gain_sigma row holds the spread of the endpoint-fit gain over 40 seeds
 at ss_cold to 0.6 %. A scratch DC deck of the core (not kept in the project)
@@ -18,26 +18,26 @@ square root of the area), so in strong inversion the ratio sigma goes as
 does not help unless L grows with it, and the gate line's capacitance then
 grows as L squared.
 
-## Cause of the conflict
+## 2. Cause of the conflict
 
 Settling into code 0 ends on the keep-alive current I_k alone. In weak
 inversion the gate line needs about (n UT C / I_k) ln(1 + I_k / 0.25 LSB)
 to bring the threshold within 0.25 LSB, so the time is set by C over I_k.
 Every uncancelled I_k moves every threshold up by the same amount.
 
-## Attempt 1: four times the gate area
+## 3. Attempt 1: four times the gate area
 
 Mirror devices 10/8, four a side, cascodes 80/2 with the body on the source.
 Mirror sigma 0.58 %, total 0.62 % (scratch, 40 seeds, ss_cold). The settle
 bench gave 3.19 us at tt for the change from code 63 to code 0.
 
-## Attempt 2: same L, wider devices
+## 4. Attempt 2: same L, wider devices
 
 Mirror devices 20/8, four a side, eight times the first cut's area. Mirror
 sigma 0.54 %, total 0.59 %, no better than attempt 1 as the 1/L law says.
 With 15/12 devices the settle bench gave 5.8 us at tt.
 
-## Attempt 3: same gate area, longer L, larger keep-alive
+## 5. Attempt 3: same gate area, longer L, larger keep-alive
 
 Devices 3.3/6 and 4/6 kept the first cut's area and gave a mirror sigma of
 0.78 % (total 0.81 %), but 1.09 to 1.20 us at ff_hot. The committed mirror
@@ -48,7 +48,7 @@ DC deck had given 0.95 % for 3.6/5 devices on the first ladder. The difference w
 ladder's smaller units and the comparator are both in the dnl figure and not
 in the DC deck.
 
-## Status
+## 6. Status
 
 Open. Meeting 0.6 % needs about L 8 at the present W/L, so four times the
 gate line's capacitance, and a keep-alive near 1 LSB to keep settling. That

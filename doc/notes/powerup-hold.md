@@ -1,6 +1,6 @@
 # TRIP released before the threshold was valid
 
-## Failure
+## 1. Failure
 
 With the bench reference following VDD and lt_comp's latch held by READY,
 the powerup bench failed at tt, ss_cold and ff_hot. The cases with SENSE at
@@ -8,7 +8,7 @@ the final threshold, inside the hysteresis band, ended with TRIP high at codes
 1 and 32, and at code 32 the case 20 mV below the threshold went high for
 about 3.5 us (tt, schematic, `signoff sim ... powerup --corner tt`).
 
-## Cause
+## 2. Cause
 
 The hold timer of lt_start released READY 3.8 to 5.5 us after VDD passed
 90 %, while the threshold needed 12 to 17 us to come within 0.5 LSB. Scratch
@@ -26,14 +26,14 @@ ladder and its replica, so VG approaches its final value with a time constant
 of about 4 us. At code 1 the mirror gate line also waits near VDD until the
 ladder current has formed.
 
-## Attempt 1 (dropped)
+## 3. Attempt 1 (dropped)
 
 The injector was removed, on the view that it only served the first part of
 the rise. READY then came 19.3 to 19.9 us after 90 % VDD and the threshold at
 code 63 settled in 20.1 us (tt) and 21.4 us (ss_cold), so the injector saves
 about 4.5 us and stays.
 
-## Attempt 2 (kept)
+## 4. Attempt 2 (kept)
 
 The timer capacitor grew from 0.5 pF to five MIM units of 16 by 16 um
 (2.6 pF), with the injector back in place. READY then rises 17.5 us (ss_cold),
@@ -46,7 +46,7 @@ the cases that must stay low, including IREF absent, was 0.06 V.
 The margin was small at both ends: 0.7 us between the threshold at code 63
 and READY at ss_cold, and 1.3 us below the 20 us limit at tt.
 
-## Attempt 3 (kept)
+## 5. Attempt 3 (kept)
 
 The ladder's new unit cut the gate area on VG from about 51,600 to
 21,066 um2. The threshold then settled within 0.5 LSB 7.0 to 11.6 us after

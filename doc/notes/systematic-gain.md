@@ -1,13 +1,13 @@
 # Systematic gain of the threshold
 
-## Failure
+## 1. Failure
 
 The dnl bench (samples 0, schematic) gave an endpoint-fit gain error of
 +0.96 % at tt, +0.44 % at ss_cold and +1.47 % at ff_hot on the first whole
 circuit, against the gain_error row of -0.3 to +0.3 %. Those runs are the
 failing case of that row.
 
-## Sources
+## 2. Sources
 
 Each stage was measured alone in a scratch DC deck of the core (lt_bias,
 lt_ladder, lt_cascode, lt_mirror and lt_rth with the bench reference), with
@@ -27,7 +27,7 @@ The resistor term is zero because the kit's res_high_po has no voltage
 coefficient in ngspice and the reference is a copy of lt_rth. Its mismatch
 is not zero (0.145 % sigma over 40 seeds at ss_cold).
 
-## Cause in the mirror
+## 3. Cause in the mirror
 
 At code 63 the mirror devices of the first cut had 0.20 V of source-drain
 voltage at tt against 0.24 V of VDSAT, so they were in triode with a gds/Id
@@ -37,7 +37,7 @@ lower, which gave about +1 % alone. The input cascode's collapse at low codes
 (note "Mirror input cascode out of saturation at low codes") only moves codes
 1 to 8, by a few hundredths of an LSB, and hardly touches the endpoints.
 
-## Fix
+## 4. Fix
 
 VBP is fixed by lt_bias, so the headroom was found in the cascodes. Each
 cascode has its body tied to its source in its own n-well, and W/L 45/0.5.

@@ -1,6 +1,6 @@
 # Test-mode decision after a code change
 
-## Design
+## 1. Design
 
 In test mode the controller changes the code on a clock edge and samples
 TRIP on the next one, 1 us later, with HYST_DIS high. The settle bench runs
@@ -10,7 +10,7 @@ sits 1 or 4 mV above or below the trip point, which a DC sweep finds at the
 code itself. A decision is the last time TRIP is on the wrong side of
 mid-rail after the code edge.
 
-## Offset with HYST_DIS high
+## 2. Offset with HYST_DIS high
 
 The comp bench first showed the trip point with HYST_DIS high 3.7 mV below
 the threshold at ss_cold (0.6 mV at tt), while the hysteresis band stayed
@@ -27,7 +27,7 @@ the threshold at every corner (comp bench, samples 0, schematic). Hysteresis
 with HYST_DIS low stayed at 9.0 to 10.6 mV and hysteresis_off at 0.115 mV or
 less, and the planted hysteresis fault still fails hysteresis_off.
 
-## Decision times
+## 3. Decision times
 
 The following figures are from the settle bench on the schematic with the
 ladder's new unit, samples 0. The first column is the row's figure.
