@@ -8,8 +8,8 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed against the specification before design work, and a
-second reading of the plan found two more cases, in the search and in the
+The architecture was reviewed against the specification before design work,
+and a second reading of the architecture found two more cases, in the search and in the
 settling of the threshold. The first whole circuit was then reviewed again
 (R8 to R14). Each finding is listed below with its
 failing case, its severity, the fix taken and the run that covers it. Outcomes
@@ -213,10 +213,10 @@ uses the same stack. A unit split into two 24 um stacks, drawn on two rows,
 moved the endpoint gain by 0.6 % against the replica's 48 um stack in the
 model (note "Core layout"), so every unit is one 48 um stack.
 
-3. Changes to the plan
-----------------------
+3. Changes to the architecture
+------------------------------
 
-The changes below were made to the plan after the first review. The first
+The changes below were made to the architecture after the first review. The first
 two open the two bias loops to a bench and leave the circuit's function as it
 was. The first three were part of the second review. The last three come
 from its fixes and have not been through a review of their own. They are
