@@ -10,7 +10,7 @@ NGSPICE   := ngspice
 
 RTL       := rtl/lt_ctrl.sv
 
-.PHONY: build test search ctrl_tb ctrl_reset ctrl_flow cosim cosim_check layout core_png crossings \
+.PHONY: build test search ctrl_tb ctrl_reset ctrl_flow cosim cosim_check layout core_png crossings yield_corners \
         unit_sweep unit_mismatch
 
 # ------------------------------------------------------------------------------
@@ -148,6 +148,23 @@ $(CORE_GDS): layout/lt_core.py $(CORE_CELLS)
 # The picture in the datasheet, drawn from the GDS
 core_png: $(CORE_GDS)
 	python3 layout/plot_core.py $(CORE_GDS) doc/lt_core.png
+
+# ------------------------------------------------------------------------------
+# Model yield and linearity of 10,000 parts at three corners
+# ------------------------------------------------------------------------------
+
+YIELD_DIR := $(BUILD)/yield
+
+# Every corner is run and recorded, a failed one too, before the status is
+# returned.
+yield_corners: build
+	@rm -rf $(YIELD_DIR); status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/laddertrip.toml yield --corner $$corner -j $(JOBS) --out $(YIELD_DIR)/$$corner || status=1; \
+	done; \
+	python3 doc/record_yield.py $(YIELD_DIR) > doc/yield_corners.rst; \
+	python3 doc/plot_yield.py $(YIELD_DIR)/ss_cold/spec/yield/ss_cold/yield.json; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Corner crossings, outside CI

@@ -24,7 +24,6 @@ BLOCK_SEED = 7
 
 
 def main():
-    linearity_too = "--linearity" in sys.argv[1:]
     try:
         run = Run()
         model = blocks.fit(run, with_delay=False)
@@ -53,17 +52,20 @@ def main():
     record = {"corner": run.corner, "parts": PARTS, "yield_pct": percent,
               "mismatch": mismatch.__dict__, "worst_error_lsb": [round(value, 4) for value in worst]}
 
-    # full linearity of every part, for the recorded corner sweep
-    if linearity_too:
-        try:
-            results = [linearity(part) for part in thresholds]
-        except SweepError as error:
-            fail(SCRIPT, f"linearity of a model part: {error}")
-        for name in ("dnl_max", "dnl_min", "inl_max", "inl_min"):
-            values = np.array([getattr(result, name) for result in results])
-            record[name] = [float(values.min()), float(np.median(values)), float(values.max())]
-            print(f"{name} over parts: least {values.min():.3f}, median {np.median(values):.3f}, "
-                  f"largest {values.max():.3f} LSB", file=sys.stderr)
+    # full linearity of every part
+    try:
+        results = [linearity(part) for part in thresholds]
+    except SweepError as error:
+        fail(SCRIPT, f"linearity of a model part: {error}")
+    for name in ("dnl_max", "dnl_min", "inl_max", "inl_min"):
+        values = np.array([getattr(result, name) for result in results])
+        record[name] = [float(values.min()), float(np.median(values)), float(values.max())]
+        print(f"{name} over parts: least {values.min():.3f}, median {np.median(values):.3f}, "
+              f"largest {values.max():.3f} LSB", file=sys.stderr)
+    inside = np.mean([abs(result.dnl_max) <= 0.5 and abs(result.dnl_min) <= 0.5 and result.step_min >= 0
+                      and abs(result.inl_max) <= 1 and abs(result.inl_min) <= 1 for result in results])
+    record["linear_pct"] = 100.0 * float(inside)
+    print(f"parts within the DNL, monotonicity and INL limits: {100 * inside:.2f} %", file=sys.stderr)
     (run.folder / "yield.json").write_text(json.dumps(record))
 
 

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from laddertrip.model import (BITS, Comparator, Delay, Generator, Model, Resistor,
-                              fit_comparator, fit_conductance, fit_delay, fit_resistor)
+from laddertrip.model import (BITS, FIT_CODES, Generator, Model, fit_comparator, fit_conductance,
+                              fit_delay, fit_generator, fit_resistor)
 from laddertrip.spice import ROOT, SpiceError, bench_include, need, top_level
 
 CELLS       = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
@@ -50,7 +50,7 @@ def alter_code(code, vdd):
 
 def generator(run):
     """Output current of code 0 and of each single bit at VTH held, and its sweep."""
-    codes = [0] + [1 << bit for bit in range(BITS)]
+    codes = FIT_CODES
     steps = []
     for code in codes:
         steps.append(f"{alter_code(code, run.vdd)}\nop\necho \"@ code{code} $&i(vhold)\"")
@@ -76,11 +76,12 @@ set num_threads=1
 .end
 """
     found = run.simulate("generator", deck)
-    base = need(found, "code0")
-    weights = np.array([need(found, f"code{1 << bit}") - base for bit in range(BITS)])
+    currents = [need(found, f"code{code}") for code in codes]
+    weights, base, loss, residual = fit_generator(codes, currents)
     sweeps = {code: np.array([need(found, f"sweep{code}_{volts:g}") for volts in SWEEP_V]) for code in (8, 63)}
     run.gate = need(found, "vg")
-    return Generator(base=base, weights=weights, hold=HOLD_V,
+    run.generator_residual = residual
+    return Generator(base=base, weights=weights, hold=HOLD_V, loss=loss,
                      conductance=fit_conductance(np.array(SWEEP_V), sweeps[63], HOLD_V),
                      conductance_low=fit_conductance(np.array(SWEEP_V), sweeps[8], HOLD_V))
 

@@ -32,9 +32,16 @@ def code_bits(codes=None):
 # ------------------------------------------------------------------------------
 # Threshold generator
 # ------------------------------------------------------------------------------
-# The ladder divides its current per bit, so the mirror's output at VTH held
-# is I(code) = I_0 + sum(b_i w_i). The mirror's output conductance scales it by
-# c(VTH), fitted at code 63 and code 8 and normalised to 1 at the held VTH.
+# The ladder divides its current per bit, so the current steered to I_o1 is
+# S(code) = I_0 + sum(b_i w_i). The rail cascodes and the mirror pass it with a
+# small loss that grows with S, so the output at VTH held is
+# I = S (1 + a s + b s^2), s = S / S(63). The mirror's output conductance
+# scales that by c(VTH), fitted at code 63 and code 8 and equal to 1 at the
+# held VTH.
+
+FIT_CODES  = [0, 1, 2, 4, 8, 16, 32, 3, 7, 15, 31, 63, 62, 60, 56, 48, 24, 12]
+FIT_ROUNDS = 30
+
 
 @dataclass(frozen=True)
 class Conductance:
@@ -56,31 +63,80 @@ def fit_conductance(volts, currents, hold, degree=3):
     return Conductance(tuple(np.polyfit(volts - hold, currents / at_hold, degree)), hold)
 
 
+def transfer(steered, full_scale, loss):
+    share = np.asarray(steered) / full_scale
+    return steered * (1 + loss[0] * share + loss[1] * share ** 2)
+
+
 @dataclass(frozen=True)
 class Generator:
-    base:            float         # A, output at code 0 (keep-alive)
-    weights:         np.ndarray    # A, output of each bit alone less base, bit 0 first
-    hold:            float         # V, VTH held while base and weights were taken
+    base:            float         # A, steered current at code 0 (keep-alive)
+    weights:         np.ndarray    # A, steered current of each bit, bit 0 first
+    hold:            float         # V, VTH held while the currents were taken
     conductance:     Conductance   # at code 63
     conductance_low: Conductance   # at code 8
+    loss:            tuple = (0.0, 0.0)   # a and b of the transfer
 
     def __post_init__(self):
-        _finite("generator", self.weights, [self.base])
+        _finite("generator", self.weights, [self.base], self.loss)
         if np.shape(self.weights) != (BITS,) or not np.all(np.asarray(self.weights) > 0):
             raise ModelError(f"generator: bit weights {self.weights} are not {BITS} positive currents")
 
+    @property
+    def full_scale(self):
+        return self.base + float(np.sum(self.weights))
+
     def current(self, codes=None, weights=None, base=None):
-        weights = self.weights if weights is None else weights
+        """Output current at VTH held."""
+        weights = self.weights if weights is None else np.asarray(weights)
         base = self.base if base is None else base
-        return base + code_bits(codes) @ np.asarray(weights).T if np.ndim(weights) == 1 \
-            else np.asarray(base)[:, None] + np.asarray(weights) @ code_bits(codes).T
+        if weights.ndim == 1:
+            steered = base + code_bits(codes) @ weights
+        else:
+            steered = np.asarray(base)[:, None] + weights @ code_bits(codes).T
+        return transfer(steered, self.full_scale, self.loss)
 
     def scale(self, current, volts):
         """c(V), between the fits at code 8 and code 63 by current."""
-        low = self.base + self.weights[3]
-        high = self.base + self.weights.sum()
+        low = self.current([8])[0]
+        high = self.current([63])[0]
         share = np.clip((np.asarray(current) - low) / (high - low), 0.0, 1.0)
         return share * self.conductance(volts) + (1 - share) * self.conductance_low(volts)
+
+
+def fit_generator(codes, currents):
+    """Base, bit weights and transfer loss from output currents at VTH held."""
+    codes, currents = np.asarray(codes), np.asarray(currents, dtype=float)
+    _finite("generator", currents)
+    needed = {0, 63} | {1 << bit for bit in range(BITS)}
+    if len(codes) != len(currents) or not needed <= set(codes.tolist()) or len(codes) < BITS + 4:
+        raise ModelError(f"generator: codes {codes.tolist()} lack code 0, 63 or a single bit")
+    if not np.all(currents > 0):
+        raise ModelError("generator: an output current that is not positive")
+
+    measured = dict(zip(codes.tolist(), currents))
+    base = measured[0]
+    start = [measured[1 << bit] - base for bit in range(BITS)] + [base, 0.0, 0.0]
+    bits = code_bits(codes)
+    scale = measured[63]
+
+    def predict(parameters):
+        weights, offset, loss = parameters[:BITS], parameters[BITS], parameters[BITS + 1:]
+        steered = offset + bits @ weights
+        return transfer(steered, offset + weights.sum(), loss)
+
+    parameters = np.array(start, dtype=float)
+    for _ in range(FIT_ROUNDS):
+        residual = (predict(parameters) - currents) / scale
+        jacobian = np.empty((len(codes), len(parameters)))
+        for index in range(len(parameters)):
+            step = 1e-6 * (abs(parameters[index]) if index <= BITS else 1.0) + 1e-15
+            moved = parameters.copy()
+            moved[index] += step
+            jacobian[:, index] = ((predict(moved) - currents) / scale - residual) / step
+        parameters = parameters - np.linalg.lstsq(jacobian, residual, rcond=None)[0]
+    residual = np.max(np.abs(predict(parameters) - currents)) / scale
+    return parameters[:BITS], parameters[BITS], tuple(parameters[BITS + 1:]), residual
 
 
 # ------------------------------------------------------------------------------

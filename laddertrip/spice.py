@@ -33,6 +33,7 @@ class Run:
         self.corner  = environ["SIGNOFF_CORNER"]
         self.seed    = int(environ.get("SIGNOFF_SEED") or 1)
         self.gate    = None      # VG, set by the generator's run
+        self.generator_residual = None
         for path in (self.folder, self.header, self.netlist):
             if not path.exists():
                 raise SpiceError(f"{path}: missing")
@@ -58,10 +59,11 @@ class Run:
         path = folder / f"{name}.sp"
         log = folder / f"{name}.log"
         path.write_text(deck)
+        # stderr apart, because ngspice's notes can land inside an echoed line
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        log.write_text(done.stdout)
-        fatal = [line for line in done.stdout.splitlines()
+                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        log.write_text(done.stdout + "\n" + done.stderr)
+        fatal = [line for line in (done.stdout + "\n" + done.stderr).splitlines()
                  if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE)
                  or "simulation(s) aborted" in line or "doAnalyses:" in line]
         if done.returncode != 0 or fatal:

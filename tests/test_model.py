@@ -185,3 +185,22 @@ def test_failed_measure_fails():
 def test_run_without_signoff_folder_fails():
     with pytest.raises(SpiceError):
         Run({})
+
+
+def test_generator_fit_recovers_weights_and_loss():
+    from laddertrip.model import FIT_CODES, code_bits, fit_generator, transfer
+    weights = 1.2e-7 * 2.0 ** np.arange(6) * (1 + 0.01 * np.array([3, -1, 2, 0, -2, 1]))
+    base = 2.4e-8
+    steered = base + code_bits(FIT_CODES) @ weights
+    currents = transfer(steered, base + weights.sum(), (-0.006, 0.001))
+    found, found_base, loss, residual = fit_generator(FIT_CODES, currents)
+    assert np.allclose(found, weights, rtol=1e-6)
+    assert found_base == pytest.approx(base, rel=1e-5)
+    assert loss == pytest.approx((-0.006, 0.001), abs=1e-6)
+    assert residual < 1e-9
+
+
+def test_generator_fit_needs_every_single_bit():
+    from laddertrip.model import fit_generator
+    with pytest.raises(ModelError):
+        fit_generator([0, 1, 2, 4, 8, 16, 63, 3, 7, 15, 31], [1e-7] * 11)
