@@ -11,7 +11,7 @@ NGSPICE   := ngspice
 RTL       := rtl/lt_ctrl.sv
 
 .PHONY: build test search ctrl_tb ctrl_reset ctrl_flow cosim cosim_check layout core_png crossings \
-        unit_sweep unit_mismatch
+        unit_sweep unit_mismatch curves
 
 # ------------------------------------------------------------------------------
 # Build, tests and the main job
@@ -197,3 +197,30 @@ unit_mismatch:
 	    --samples 40 --out $(SWEEP_DIR)/mismatch > $(SWEEP_DIR)/mismatch.md \
 	  || { cat $(SWEEP_DIR)/mismatch.md; echo "unit_mismatch: failed" >&2; exit 1; }
 	@echo "unit_mismatch: wrote $(SWEEP_DIR)/mismatch.md"
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ------------------------------------------------------------------------------
+
+CURVES_DIR     := $(BUILD)/curves
+CURVES_CONFIG  := sweeps/curves.toml
+CURVES_JOBS    := 3
+CURVES_CORNERS := tt,ss_cold,ff_hot
+OVERDRIVES     := 0.002,0.005,0.01,0.02,0.05
+TEMPERATURES   := -40,-10,27,55,85
+CODE_CHANGES   := 1,63,3132,6300
+
+# One signoff sim a bench over its corners, VTH at the decks' 0.25 V. A failed
+# run stops the target before the plots, which read the run folders' logs.
+curves: build
+	@rm -rf $(CURVES_DIR)
+	@mkdir -p $(CURVES_DIR)
+	signoff sim $(CURVES_CONFIG) delay_od --corner $(CURVES_CORNERS) --samples 0 -j $(CURVES_JOBS) \
+	    --at od=$(OVERDRIVES) --out $(CURVES_DIR)/delay
+	signoff sim $(CURVES_CONFIG) hysteresis --corner $(CURVES_CORNERS) --samples 0 -j $(CURVES_JOBS) \
+	    --at temp=$(TEMPERATURES) --out $(CURVES_DIR)/hysteresis
+	signoff sim $(CURVES_CONFIG) settling --corner tt --samples 0 -j $(CURVES_JOBS) \
+	    --at change=$(CODE_CHANGES) --out $(CURVES_DIR)/settling
+	python3 doc/plot_delay.py $(CURVES_DIR)/delay
+	python3 doc/plot_hysteresis.py $(CURVES_DIR)/hysteresis
+	python3 doc/plot_settling.py $(CURVES_DIR)/settling
