@@ -65,7 +65,8 @@ def main():
     print(f"division_error_max_lsb = {np.max(np.abs(division)):.4f}")
     for bit, weight in enumerate(weights):
         print(f"weight_bit{bit}_lsb = {weight:.4f}")
-    print(f"hysteresis_mid_mv = {1e3 * model.comparator.hysteresis(0.25):.3f}")
+    print(f"hysteresis_mid_mv = {1e3 * (model.static[0] - model.static[1]):.3f}")
+    print(f"offset_mid_mv = {1e3 * (model.static[0] + model.static[1]) / 2:.3f}")
     print(f"delay_rise_10mv_ns = {1e9 * model.delay.at(0.010, 'rise'):.2f}")
     print(f"delay_fall_10mv_ns = {1e9 * model.delay.at(0.010, 'fall'):.2f}")
     print(f"vth_noise_uv = {1e6 * vth_noise:.2f}")
@@ -85,6 +86,7 @@ def main():
         "resistor": list(model.resistor.coefficients),
         "comparator": {"rise": list(model.comparator.rise), "fall": list(model.comparator.fall)},
         "delay": {"rise": list(model.delay.rise), "fall": list(model.delay.fall)},
+        "static": list(model.static),
         "noise": {"vth": vth_noise, "input": input_noise},
         "model_rising": list(predicted),
         "transistor_rising": list(transistor),

@@ -9,22 +9,62 @@ laddertrip datasheet
 --------------
 
 laddertrip compares SENSE against a threshold of code x 7.8125 mV, set by a
-6-bit code from 0 to 492.2 mV, and drives TRIP high when SENSE is above it.
-The threshold is made by binary current division of an 8 uA reference in a
-grounded-source ladder of nfet_01v8 units, copied by a cascoded lvt PMOS
-mirror into a 62.5 kOhm res_high_po resistor. The reference is defined as
-0.5 V across a matched copy of that resistor, so the threshold does not depend
-on the sheet resistance. A test controller finds the trip code by a six-step
+6-bit code from 0 to 492.2 mV, and drives TRIP high when SENSE rises above
+it. The threshold is made by binary current division of an 8 uA reference in
+a grounded-source ladder of nfet_01v8 units, copied by a cascoded lvt PMOS
+mirror into a 62.5 kOhm res_high_po resistor. The reference is 0.5 V across
+a matched copy of that resistor, so the threshold does not depend on the
+sheet resistance. A PMOS-input comparator with switchable hysteresis makes
+the decision, and a test controller finds the trip code by a six-step
 search.
 
-All figures in this datasheet are from one ``signoff run
-signoff/laddertrip.toml`` at tt, ss_cold and ff_hot, with lt_core (ladder,
-steering, cascodes and mirror) extracted from its layout with parasitic
-capacitance and the other cells on the schematic with estimated wire loads.
-The comparator figures come from ``signoff sim signoff/laddertrip.toml comp``
-on the same circuit.
+Each figure below names its source. "CI" is the run of ``signoff run
+signoff/laddertrip.toml`` that `.ci/run` makes, at tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and
+cap low), with lt_core (ladder, steering, cascodes and mirror) extracted
+from its layout with parasitic capacitance and the other cells on the
+schematic with estimated wire loads. "Model" figures come from the Python
+model of section 6, fitted by the same run's model and yield benches.
+"Curves" figures come from ``make curves`` (sweeps/curves.toml).
 
-2. Operating conditions
+2. Pins
+-------
+
+The analog top level is cells/laddertrip.spice. Its pins are listed below.
+
+==========  ============  =================================================================
+Pin         Direction     Description
+==========  ============  =================================================================
+VDD, VSS    supply        1.62 to 1.98 V
+IREF        input         8 uA from the system reference (0.5 V over an lt_rth copy)
+SENSE       analog input  -0.1 to 0.6 V, from a source of up to 10 kOhm
+D0 to D5    input         threshold code, from lt_ctrl's code output
+HYST_DIS    input         1 disables the hysteresis
+ATB_EN      input         1 connects VTH to ATB
+ATB         analog out    threshold test pin, for a tester only
+TRIP        output        1 while SENSE is above the threshold
+==========  ============  =================================================================
+
+The controller rtl/lt_ctrl.sv drives D0 to D5 and ATB_EN. Its ports are
+listed below.
+
+============  =========  ===============================================================
+Port          Direction  Description
+============  =========  ===============================================================
+clk           input      1 MHz test clock
+rst_n         input      asynchronous reset, active low
+test_en       input      1 selects test mode
+start         input      starts a search while test_en is high
+code_in[5:0]  input      code passed to the ladder in normal mode
+atb_req       input      request for the ATB test mux
+trip          input      TRIP of the comparator
+code[5:0]     output     ladder code, code_in in normal mode and the trial code in test mode
+atb_en        output     atb_req, held low while a search runs
+result[5:0]   output     trip code found by the last search
+done          output     1 from the end of a search until the next start
+============  =========  ===============================================================
+
+3. Operating conditions
 -----------------------
 
 The block is specified over the conditions below.
@@ -36,57 +76,139 @@ VDD                     1.62 to 1.98        V
 Temperature             -40 to 85           C
 IREF                    8 (0.5 V / R_ref)   uA
 SENSE                   -0.1 to 0.6         V
-SENSE source impedance  10                  kOhm
+SENSE source impedance  up to 10            kOhm
 ATB load                30 pF, 10 MOhm      (test only)
 ======================  ==================  ============
 
-3. Characteristics
+4. Characteristics
 ------------------
 
-The worst values over the three corners are listed below. Mismatch values
-are over signoff's 40 fixed seeds.
+The table below gives the typical value (tt) and the worst value over the
+three corners, bench parameters and signoff's 40 fixed mismatch seeds.
+Every threshold figure is untrimmed.
 
-=================================================  ===================  =============
-Characteristic                                     Worst                Limit
-=================================================  ===================  =============
-DNL                                                -0.073 to +0.135     +-0.5 LSB
-DNL, 40 seeds at ss_cold                           -0.232 to +0.140     +-0.5 LSB
-INL after endpoint fit                             -0.072 to +0.129     +-1 LSB
-Endpoint gain error                                +0.11 to +0.29 %
-Gain sigma, 40 seeds at ss_cold                    1.15 %
-Comparator offset sigma                            1.93 mV              4 mV
-Hysteresis, HYST_DIS low                           9.3 to 10.9 mV       4 to 20 mV
-Hysteresis, HYST_DIS high                          0.38 mV              1 mV
-Delay at 10 mV overdrive                           116.0 ns             250 ns
-Trip point error, codes 13, 32, 51                 1.09 LSB             2 LSB
-Search error                                       +1 code              +-1 code
-Search time                                        8.0 us               10 us
-Supply current at 1.8 V, 27 C                      53.8 uA              70 uA
-Supply peak, HYST_DIS high, SENSE at threshold     61.1 uA              70 uA
-Start-up after a 10 us supply ramp                 14.7 us              20 us
-Phase margin of the bias and mirror loops          79.2 deg             60 deg
-Threshold settling after a code change             1.31 us              1 us (open)
-=================================================  ===================  =============
+=================================================  ==========  ===================  =============  ===================
+Characteristic                                     Typical     Worst                Limit          Source
+=================================================  ==========  ===================  =============  ===================
+DNL (LSB)                                          +0.135      -0.073 to +0.135     +-0.5          CI, dnl
+DNL, 40 seeds at ss_cold (LSB)                                 -0.232 to +0.140     +-0.5          CI, dnl
+INL after endpoint fit (LSB)                       +-0.072     -0.072 to +0.129     +-1            CI, dnl
+Endpoint gain error (%)                            +0.21       +0.29                +-0.3          CI, dnl
+Gain sigma, 40 seeds at ss_cold (%)                            1.15                 0.6 (open)     CI, dnl
+Comparator offset sigma (mV)                                   1.93                 4              CI, comp
+Hysteresis, HYST_DIS low (mV)                      10.4        9.3 to 10.9          4 to 20        curves; CI, comp
+Hysteresis, HYST_DIS high (mV)                                 0.38                 1              CI, comp
+Delay at 10 mV overdrive, rise / fall (ns)         110 / 104   116 / 111            250            CI, delay
+Whole-circuit trip point error (LSB)               1.06        1.09                 2              CI, trip
+Search result less rising trip code (codes)        0 or +1     +1                   +-1            CI, search
+Search time, start to done (us)                    8.0         8.0                  10             CI, search
+Supply current, VDD plus IREF (uA)                 53.8                             70             CI, supply
+Supply peak, HYST_DIS high (uA)                    52.4        61.1                 70             CI, supply
+Start-up after a 10 us supply ramp (us)            14.7        14.7                 20             CI, powerup
+Phase margin of the bias and mirror loops (deg)    79.4        79.2                 60             CI, loops
+Threshold settling after a code change (us)        1.14        1.31                 1 (open)       CI, settle
+Threshold noise, code 63, 1 Hz to 10 MHz (uV rms)  298                                             model (.noise)
+Comparator input noise, 1 Hz to 10 MHz (uV rms)    131                                             model (.noise)
+Model yield, 10,000 parts at ss_cold (%)                       99.41                99.7 (stretch) model, yield
+=================================================  ==========  ===================  =============  ===================
 
-The trip points of the whole circuit sit half the hysteresis (about 5 mV)
-above and below the threshold. A keep-alive leg adds about 0.2 LSB to every
-threshold. The gain sigma leaves fewer parts within 2 LSB at code 63 than
-the yield stretch row asks; it is open in signoff/pending, as is the
-settling after a change into code 0 (1.31 us at ff_hot, 1.14 us at tt).
-TRIP is held low after power-up until lt_start has seen the bias form and
-its timer has run, and stays low with no reference.
+The trip points sit about half the hysteresis above and below the threshold.
+A keep-alive leg adds about 0.2 LSB to every threshold. The noise figures
+are estimates from ``.noise`` at the operating point (ngspice's devices are
+silent in transient), integrated over 1 Hz to 10 MHz. The threshold's
+bandwidth is set by the 0.5 pF across R_th, and the comparator's by its
+first stage.
 
-4. Normal mode
+The DNL and INL of the rising trip points at the three corners are plotted
+below (doc/plot_dnl.py, from the CI run's dnl sweeps, lt_core extracted).
+
+.. image:: dnl.png
+   :width: 80%
+
+The delay against overdrive on both edges (doc/plot_delay.py, curves run
+delay_od at the three corners, comparator on the schematic, VTH 0.25 V) falls
+from about 300 ns at 2 mV to about 105 ns at 10 mV and 43 ns at 50 mV, with
+the two edges within 15 ns of each other.
+
+.. image:: delay.png
+   :width: 80%
+
+The hysteresis over temperature (doc/plot_hysteresis.py, curves run of the
+comp bench at -40 to 85 C, comparator on the schematic, VTH 0.25 V) moves by
+less than 1 mV at each process and supply corner, from 9.2 mV at ff 1.98 V to
+11.0 mV at ss 1.62 V.
+
+.. image:: hysteresis.png
+   :width: 80%
+
+5. Normal mode
 --------------
 
-CODE follows code_in. After a code change TRIP may be wrong until the
-threshold has settled. In the settle bench (twelve changes into and out of
-codes 0, 1, 2, 4 and 8, across the MSB, and between 0 and 63) this takes at
-most 0.77 us at ss_cold, 1.14 us at tt and 1.31 us at ff_hot, the slowest
-changes being those into code 0. Until that row is closed, a system should
-blank TRIP for 1.5 us after a code change.
+In normal mode lt_ctrl passes code_in to the ladder and TRIP follows SENSE
+continuously. After a code change TRIP may be wrong until the threshold has
+settled. The curves run of the settling deck at tt (lt_core extracted) shows
+VTH within 0.25 LSB of final 0.09 us after the change from 31 to 32, 0.33 us
+after 0 to 63 and 0.76 us after 0 to 1. The change from 63 to 0 settles on
+the keep-alive current alone and takes 1.14 us at tt and 1.31 us at ff_hot
+(CI, settle), against the project's 1 us. A system should blank TRIP for
+1.5 us after a code change until that row is closed.
 
-5. Test mode
+.. image:: settling.png
+   :width: 80%
+
+6. Model
+--------
+
+laddertrip/model.py describes the threshold and the comparator by their
+equations. The model bench fits it at each corner from block simulations of
+that corner through the drawn core's extracted netlist, then compares its
+rising trip voltage with the whole circuit's at all 64 codes. Its parts are
+listed below.
+
+====================  ============================================================  ==========================
+Part                  Equation                                                      Fitted from
+====================  ============================================================  ==========================
+Ladder division       S = I_0 + sum(b_i w_i)                                        18 codes at VTH held
+Rail and mirror loss  I = S (1 + a s + b s^2), s = S / S(63)                        the same 18 codes
+Output conductance    I(VTH) = I c(VTH), c = 1 at 0.25 V                            VTH swept at codes 8, 63
+Threshold resistor    VTH = I R(VTH), R a quadratic in VTH                          lt_rth swept to 9 uA
+Comparator            rising and falling trip point less VTH, quadratic in VTH       6 VTH levels, 10 mV/us
+Delay                 t = t0 + q / V_od                                             steps of 2 to 30 mV
+====================  ============================================================  ==========================
+
+The agreement with the transistors (CI, model bench, row model_agreement)
+is given below.
+
+==========  =========================  ======
+Corner      Worst difference (mV)      Limit
+==========  =========================  ======
+tt          0.42                       2
+ss_cold     0.23                       2
+ff_hot      0.43                       2
+==========  =========================  ======
+
+The yield bench draws 10,000 parts at ss_cold (fixed seed) with mismatch
+sigmas from its own block Monte Carlo (40 instances each of a ladder unit,
+the mirror, lt_rth and the comparator). Each unit's error is solved through
+the ladder network of lt_ladder's sizes, and the mirror, replica, resistor
+pair and comparator offset add a gain and an offset per part. A part passes
+when its threshold (the midpoint of the two trip points) lies within 2 LSB of
+code x 7.8125 mV at every code. The block Monte Carlo gives sigmas of
+0.29 % for a ladder unit, 0.95 % for the mirror ratio, 0.11 % for one lt_rth
+and 1.91 mV for the comparator's midpoint, and 99.41 % of the parts pass,
+against the stretch limit of 99.7 %. Every part meets the DNL, monotonicity
+and INL limits (DNL -0.40 to +0.33 LSB, INL -0.19 to +0.21 LSB over the
+parts). The distribution of each part's largest error is plotted below
+(doc/plot_yield.py, from ``signoff sim signoff/laddertrip.toml yield
+--corner ss_cold``, the bench that CI runs). The parts that fail lie at the
+top codes, where the mirror's ratio error is largest in millivolts. The
+result at the three corners is recorded in doc/yield_corners.rst by ``make
+yield_corners``.
+
+.. image:: yield.png
+   :width: 80%
+
+7. Test mode
 ------------
 
 The tester holds SENSE at DC and HYST_DIS high, sets test_en and pulses
@@ -94,23 +216,50 @@ start. The controller applies 100000 for three cycles of the 1 MHz clock,
 then decides one bit a cycle, and raises done 8 cycles after the edge that
 samples start. result holds until the next start. ATB_EN is held low from
 start to done, so a tester channel on ATB cannot load VTH during the search.
-TRIP's decision after a search step, with SENSE 1 mV from the trip point,
-takes up to 0.85 us at ss_cold, 1.07 us at tt and 1.14 us at ff_hot against
-the 1 us clock period, so a step into a low code can be decided late at the
-fast corner; this row is open. The search result is the largest code whose
-threshold lies below SENSE,
+The search result is the largest code whose threshold lies below SENSE,
 which can be one code above the rising trip code of normal mode, since the
 rising trip point carries half the hysteresis.
 
-6. Layout
----------
+TRIP's decision after a search step, with SENSE 1 mV from the trip point,
+takes up to 0.85 us at ss_cold, 1.07 us at tt and 1.14 us at ff_hot (CI,
+settle) against the 1 us clock period.
+
+8. Start-up
+-----------
+
+TRIP is held low after power-up until lt_start has seen the bias form and
+its timer has run, and it stays low with no reference. With VDD on a 10 us
+ramp and the reference rising with it, the threshold is within 0.5 LSB of
+final and TRIP is right 14.7 us after VDD passes 90 % (CI, powerup, worst at
+tt). TRIP stays below 0.060 V where it must stay low.
+
+9. Known risks
+--------------
+
+The threshold settles slowly after a change into code 0, because only the
+keep-alive current then drives the mirror's gate line. At ff_hot this takes
+1.31 us, and a search step into a low code can be decided late.
+
+The mirror's ratio mismatch sets a gain sigma of 1.15 % at ss_cold, twice
+the project's target. Parts far out on that spread miss the 2 LSB window at
+the top codes, which is why the model yield is close to its stretch limit.
+
+At the fast corner with high resistors and low capacitors (ff_rc_high),
+start-up takes 20.4 us against 20 us (doc/crossings.rst).
+
+The replica stays in lt_bias outside the drawn core, and the single-unit
+legs are not drawn common-centroid, so a gradient across the core is not
+covered by any run.
+
+10. Layout
+----------
 
 The core is drawn by layout/lt_core.py with Magic's device generators and is
 shown below, rendered from the GDS by layout/plot_core.py (``make
-core_png``). It measures 46,914 um2 and is DRC clean in Magic's and KLayout's
+core_png``). It measures 46,914 um2, is DRC clean in Magic's and KLayout's
 decks and matches its schematic in Netgen (``signoff run
-signoff/lt_core.toml``). Its output current has a DNL of -0.071 to +0.118 LSB
-over the three corners, from operating points of the extracted cell.
+signoff/lt_core.toml``). Its output current has a DNL of -0.071 to +0.118
+LSB over the three corners, from operating points of the extracted cell.
 
 .. image:: lt_core.png
    :width: 100%

@@ -174,10 +174,34 @@ destroy all""")
     return fit_comparator(np.array(vth), np.array(rise), np.array(fall))
 
 
-def delay(run, comparator_fit, vth=0.25):
-    """Delay from a 100 mV step to an overdrive past each edge's own trip point."""
-    rise_trip = vth + comparator_fit.rise_offset(vth)
-    fall_trip = vth + comparator_fit.fall_offset(vth)
+def static_trips(run, vth=0.25, rate=400.0):
+    """Rising and falling trip points less VTH on a slow 0.4 mV/us ramp."""
+    span_time = 0.3e-6 + 0.036 / rate
+    steps = []
+    for edge, direction in (("rise", 1), ("fall", -1)):
+        steps.append(f"""alterparam vth = {vth}
+alterparam rate = {rate}
+alterparam start = {vth - direction * 0.018}
+alterparam dir = {direction}
+reset
+tran 200n {span_time:.4e} 0 500n
+meas tran trip find v(sense) when v(out) = {run.vdd / 2} {edge}=1
+let inn_end = v(inn)[length(v(inn)) - 1]
+echo "@ {edge} $&trip $&inn_end"
+destroy all""")
+    deck = COMPARATOR_BENCH.format(preamble=run.preamble("model comparator: trip points on a slow ramp"),
+                                   iref=bench_include("iref.sp"), vdd=run.vdd, cells=kit_cells(),
+                                   steps="\n".join(steps))
+    found = run.simulate("static", deck)
+    up, inn_up = need(found, "rise", 2)
+    down, inn_down = need(found, "fall", 2)
+    return up - inn_up, down - inn_down
+
+
+def delay(run, static, vth=0.25):
+    """Delay from a 100 mV step to an overdrive past each edge's own slow-ramp trip point."""
+    rise_trip = vth + static[0]
+    fall_trip = vth + static[1]
     steps = []
     for index, overdrive in enumerate(OVERDRIVES):
         for edge, start, end in (("rise", rise_trip - 0.1, rise_trip + overdrive),
@@ -247,8 +271,11 @@ def fit(run, with_delay=True):
     generator_fit = generator(run)
     resistor_fit = resistor(run)
     comparator_fit = comparator(run)
-    delay_fit = delay(run, comparator_fit) if with_delay else None
-    return Model(generator=generator_fit, resistor=resistor_fit, comparator=comparator_fit, delay=delay_fit)
+    if not with_delay:
+        return Model(generator=generator_fit, resistor=resistor_fit, comparator=comparator_fit)
+    static = static_trips(run)
+    return Model(generator=generator_fit, resistor=resistor_fit, comparator=comparator_fit,
+                 delay=delay(run, static), static=static)
 
 
 # ------------------------------------------------------------------------------
@@ -269,7 +296,7 @@ def _finite_or_fail(values, name):
         raise SpiceError(f"{name}: {len(values)} samples, or samples that are not finite")
 
 
-def unit_sigma(run, seed, count=24, rail=0.4):
+def unit_sigma(run, seed, count=40, rail=0.4):
     """Relative sigma of one ladder unit's current at VG, drain on the rail."""
     devices = "\n".join(f"vr{i} r{i} 0 {rail}\nxu{i} r{i} vg 0 0 lt_ladder_unit" for i in range(count))
     prints = "\n".join(f"echo \"@ unit{i} $&i(vr{i})\"" for i in range(count))
@@ -288,7 +315,7 @@ op
     return _spread([need(found, f"unit{i}") for i in range(count)], "units")
 
 
-def mirror_sigma(run, seed, full_scale, count=16):
+def mirror_sigma(run, seed, full_scale, count=40):
     """Relative sigma of the mirror's ratio at full scale, VTH held at 0.49 V."""
     devices = "\n".join(f"ii{i} x{i} 0 {full_scale:.4e}\nid{i} y{i} 0 {full_scale / 64:.4e}\n"
                         f"vo{i} o{i} 0 0.49\nxm{i} vdd vbp x{i} x{i} y{i} o{i} lt_mirror" for i in range(count))
@@ -312,7 +339,7 @@ op
     return _spread([need(found, f"mirror{i}") for i in range(count)], "mirrors")
 
 
-def resistor_sigma(run, seed, count=32):
+def resistor_sigma(run, seed, count=40):
     """Relative sigma of one lt_rth."""
     devices = "\n".join(f"vr{i} r{i} 0 0.5\nxr{i} r{i} 0 lt_rth" for i in range(count))
     prints = "\n".join(f"echo \"@ res{i} $&i(vr{i})\"" for i in range(count))
@@ -329,7 +356,7 @@ op
     return _spread([need(found, f"res{i}") for i in range(count)], "resistors")
 
 
-def offset_sigma(run, seed, count=16, vth=0.25):
+def offset_sigma(run, seed, count=40, vth=0.25):
     """Sigma of the comparator's midpoint, from one ramp up and down."""
     devices = "\n".join(f"""fth{i} 0 inn{i} vthm 1
 xrth{i} inn{i} 0 lt_rth

@@ -228,6 +228,7 @@ class Model:
     resistor:   Resistor
     comparator: Comparator
     delay:      Delay = None
+    static:     tuple = None   # rising and falling trip points less VTH at 0.25 V, slow ramp
 
     def vth(self, codes=None, weights=None, base=None, ratio=1.0):
         """VTH solving V = I(code) c(V) R(V) x ratio, where ratio is R_th / R_ref's error."""

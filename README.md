@@ -72,6 +72,8 @@ over corners, bench parameters and samples is given.
 | Supply peak, HYST_DIS high, SENSE through the threshold | <= 70 uA (project row) | 61.1 uA | ff_hot | supply |
 | lt_start injector after start-up | <= 1 nA (project row) | 6e-11 nA | ff_hot | supply |
 | Ladder sizes under the charge-sheet law, DNL and INL | within the DNL and INL limits (project rows) | 0.000 LSB | | ladder_law |
+| Model less transistor rising trip voltage, 64 codes | <= 2 mV | 0.43 mV | ff_hot | model |
+| Model yield, 10,000 parts within 2 LSB | >= 99.7 % (stretch) | **99.41 %, missed** | ss_cold | yield |
 | Leg margin above saturation voltage | >= 0.1 V (project row) | 0.169 V | ss_cold | ladder |
 | Rail split | <= 0.2 V (project row) | 0.166 V | ff_hot | ladder |
 | Input pair V_SD at SENSE = -0.1 V | >= 0.1 V (project row) | 0.242 V | ff_hot | comp |
@@ -88,48 +90,20 @@ layout is shown in doc/lt_core.png, drawn from the GDS by layout/plot_core.py.
 The corner crossings, run outside CI, are in doc/crossings.rst.
 
 Open, and listed in signoff/pending: the settling rows and the gain sigma
-above, two crossing results, and the Python model with its agreement and
-yield rows.
+above, the model yield (a stretch row, printed and gating nothing), and two
+crossing results.
 
-## 3. Pins
+## 3. Datasheet
 
-The analog top level is cells/laddertrip.spice. Its pins are listed below.
-
-| Pin | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
-| IREF | input | 8 uA sunk into the replica (0.5 V across a 62.5 kOhm res_high_po copy of R_th) |
-| SENSE | analog input | -0.1 to 0.6 V |
-| D0 to D5 | input | ladder code from lt_ctrl |
-| HYST_DIS | input | 1 opens the cross-coupled load |
-| ATB_EN, ATB | input, analog | test mux enable and the threshold test pin |
-| TRIP | output | 1 when SENSE is above the threshold |
-
-The ports of the controller rtl/lt_ctrl.sv are listed below. Its code and
-atb_en outputs drive D0 to D5 and ATB_EN of the analog top level.
-
-| Port | Direction | Description |
-|---|---|---|
-| clk | input | 1 MHz test clock |
-| rst_n | input | asynchronous reset, active low |
-| test_en | input | 1 selects test mode |
-| start | input | starts a search while test_en is high |
-| code_in[5:0] | input | code passed to the ladder in normal mode |
-| atb_req | input | request for the ATB test mux |
-| trip | input | TRIP of the comparator |
-| code[5:0] | output | ladder code, code_in in normal mode and the trial code in test mode |
-| atb_en | output | atb_req, held low while a search runs |
-| result[5:0] | output | trip code found by the last search |
-| done | output | 1 from the end of a search until the next start |
-
-In test mode the first trial code 100000 is held for three clock cycles and
-each later bit gets one, so done rises 8 cycles after the edge that samples
-start.
+doc/datasheet.rst describes the block for a design-in: its pins and the
+controller's ports, operating conditions, typical and worst characteristics,
+normal and test mode, start-up, the model and its yield, known risks and the
+layout, with the curves of each.
 
 ## 4. Use
 
 The project needs these tools on the PATH: ngspice 45, Verilator, Icarus,
-Magic, Netgen, KLayout, make, Python 3 with NumPy and pytest, and `signoff`,
+Magic, Netgen, KLayout, make, Python 3 with NumPy and pytest (matplotlib for the plots, outside CI), and `signoff`,
 the sign-off command of this workplace. Only a run of `signoff` whose last
 line reads SIGNOFF PASS is signed off. At present the last line of
 signoff/laddertrip.toml is SIGNOFF OPEN, because the items in signoff/pending
@@ -145,6 +119,8 @@ The make targets of the project are listed below.
 | `make core_png` | renders doc/lt_core.png from that GDS (needs KLayout's Python module) |
 | `make crossings` | runs the corner crossings of doc/crossings.rst, outside CI |
 | `make unit_sweep`, `make unit_mismatch` | the ladder unit sweeps of the note "Ladder unit sweep", outside CI |
+| `make curves` | the delay, hysteresis and settling curves of the datasheet, outside CI |
+| `make yield_corners` | the model yield and the linearity of 10,000 model parts at three corners, recorded in doc/yield_corners.rst, outside CI |
 
 `.ci/run` installs what these need and calls `make build` and `make test`.
 One bench at one corner runs with, for example,
@@ -159,11 +135,11 @@ The project is organized in the folders below.
 | cells/ | one block a file, hand-written SPICE, and the top level |
 | layout/ | the layout script of lt_core and its picture script |
 | crossings/ | the corner-crossing configuration, outside CI |
-| sweeps/ | the ladder unit sweep deck and script |
+| sweeps/ | the ladder unit sweep deck and script, the datasheet curves' configuration and decks |
 | rtl/ | lt_ctrl.sv |
 | flow/ | the controller's OpenROAD flow settings, constraints and slack script |
 | benches/ | ngspice decks, post scripts, the d_cosim wrapper, shared bench parts |
-| laddertrip/ | Python trip-point, DNL and INL code, and the charge-sheet solution of the ladder |
+| laddertrip/ | Python trip-point, DNL and INL code, the charge-sheet solution of the ladder, the model and its block fits |
 | signoff/ | laddertrip.toml, lt_core.toml, the copy of the locked limits, pending |
 | tests/ | pytest, the controller bench, test cases, planted faults |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, plots and their scripts |
