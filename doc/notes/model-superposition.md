@@ -25,5 +25,12 @@ The generator is fitted as ladder division followed by a transfer
 I = S (1 + a s + b s^2), with S the steered current and s = S / S(63), from
 18 codes at VTH held (every single bit, the runs of ones from below and
 above, and codes 12 and 24). The fit is a Gauss-Newton on nine parameters
-in laddertrip/model.py. The model bench then gave 0.416 mV at tt and 0.428 mV
-at ff_hot (ss_cold in the datasheet's model section).
+in laddertrip/model.py. The model bench then gave 0.416 mV at tt, 0.230 mV at
+ss_cold and 0.428 mV at ff_hot.
+
+## 4. Bench on a case that must fail
+
+On a scratch copy whose model took the falling trip point for the rising
+one, the model bench at tt gave 16.37 mV and the model_agreement row was
+missed. The yield bench's own figure, 99.41 %, misses its stretch limit as
+it stands.
