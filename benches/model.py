@@ -15,22 +15,17 @@ from laddertrip import blocks
 from laddertrip.linearity import CODES, SweepError, read_sweep, trip_point
 from laddertrip.model import ModelError, worst_difference
 from laddertrip.runfolder import fail
-from laddertrip.spice import ROOT, Run, SpiceError, bench_include, top_level
+from laddertrip.spice import ROOT, Run, SpiceError, bench_include, top_level, without
 
 SCRIPT = "model"
 
 
 def check_deck(run):
     """The dnl bench's 64 ramps on the whole circuit, with this run's cells."""
-    body = []
-    for line in (ROOT / "benches" / "dnl.sp").read_text().splitlines()[1:]:
-        lowered = line.lower()
-        if lowered.startswith(".include") or lowered.startswith(".param vdd"):
-            continue
-        body.append(line)
+    body = without(ROOT / "benches" / "dnl.sp", (".include", ".param vdd"), title=True)
     return "\n".join([run.preamble("model check: rising trip points of all 64 codes"),
                       blocks.kit_cells(), top_level(), bench_include("iref.sp"),
-                      bench_include("pins.sp")] + body) + "\n"
+                      bench_include("pins.sp"), body]) + "\n"
 
 
 def transistor_trips(run):

@@ -27,9 +27,8 @@ def main():
     try:
         run = Run()
         model = blocks.fit(run, with_delay=False)
-        full_scale = model.generator.base + model.generator.weights.sum()
         mismatch = Mismatch(unit=blocks.unit_sigma(run, BLOCK_SEED),
-                            mirror=blocks.mirror_sigma(run, BLOCK_SEED + 1, full_scale),
+                            mirror=blocks.mirror_sigma(run, BLOCK_SEED + 1, model.generator.full_scale),
                             resistor=blocks.resistor_sigma(run, BLOCK_SEED + 2),
                             offset=blocks.offset_sigma(run, BLOCK_SEED + 3))
         devices = law.read_ladder(ROOT / "cells" / "lt_ladder.spice")

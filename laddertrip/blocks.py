@@ -10,7 +10,7 @@ import numpy as np
 
 from laddertrip.model import (BITS, FIT_CODES, Generator, Model, fit_comparator, fit_conductance,
                               fit_delay, fit_generator, fit_resistor)
-from laddertrip.spice import ROOT, SpiceError, bench_include, need, top_level
+from laddertrip.spice import ROOT, SpiceError, bench_include, need
 
 CELLS       = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
 HOLD_V      = 0.25                                 # VTH held while the bit currents are taken
@@ -77,10 +77,9 @@ set num_threads=1
 """
     found = run.simulate("generator", deck)
     currents = [need(found, f"code{code}") for code in codes]
-    weights, base, loss, residual = fit_generator(codes, currents)
+    weights, base, loss, _ = fit_generator(codes, currents)
     sweeps = {code: np.array([need(found, f"sweep{code}_{volts:g}") for volts in SWEEP_V]) for code in (8, 63)}
     run.gate = need(found, "vg")
-    run.generator_residual = residual
     return Generator(base=base, weights=weights, hold=HOLD_V, loss=loss,
                      conductance=fit_conductance(np.array(SWEEP_V), sweeps[63], HOLD_V),
                      conductance_low=fit_conductance(np.array(SWEEP_V), sweeps[8], HOLD_V))
@@ -144,26 +143,33 @@ save v(out) v(inn) v(sense)
 """
 
 
+def _ramp_step(run, label, vth, direction, rate, span_time, step, max_step):
+    """One ramp through an edge's trip point, echoing the trip point and INN."""
+    edge = "rise" if direction > 0 else "fall"
+    return f"""alterparam vth = {vth}
+alterparam rate = {rate}
+alterparam start = {vth - direction * 0.018}
+alterparam dir = {direction}
+reset
+tran {step} {span_time:.4e} 0 {max_step}
+meas tran trip find v(sense) when v(out) = {run.vdd / 2} {edge}=1
+let inn_end = v(inn)[length(v(inn)) - 1]
+echo "@ {label} $&trip $&inn_end"
+destroy all"""
+
+
+def _comparator_run(run, name, title, steps):
+    deck = COMPARATOR_BENCH.format(preamble=run.preamble(title), iref=bench_include("iref.sp"),
+                                   vdd=run.vdd, cells=kit_cells(), steps="\n".join(steps))
+    return run.simulate(name, deck)
+
+
 def comparator(run):
     """Rising and falling trip points, less VTH, over the threshold range."""
     span_time = 0.3e-6 + RAMP_SPAN / RAMP_RATE
-    steps = []
-    for index, vth in enumerate(COMP_VTH):
-        for edge, direction in (("rise", 1), ("fall", -1)):
-            start = vth - direction * 0.018
-            steps.append(f"""alterparam vth = {vth}
-alterparam start = {start}
-alterparam dir = {direction}
-reset
-tran 20n {span_time:.4e} 0 50n
-meas tran trip find v(sense) when v(out) = {run.vdd / 2} {edge}=1
-let inn_end = v(inn)[length(v(inn)) - 1]
-echo "@ {edge}{index} $&trip $&inn_end"
-destroy all""")
-    deck = COMPARATOR_BENCH.format(preamble=run.preamble("model comparator: trip points on a 10 mV/us ramp"),
-                                   iref=bench_include("iref.sp"), vdd=run.vdd, cells=kit_cells(),
-                                   steps="\n".join(steps))
-    found = run.simulate("comparator", deck)
+    steps = [_ramp_step(run, f"{edge}{index}", vth, direction, RAMP_RATE, span_time, "20n", "50n")
+             for index, vth in enumerate(COMP_VTH) for edge, direction in (("rise", 1), ("fall", -1))]
+    found = _comparator_run(run, "comparator", "model comparator: trip points on a 10 mV/us ramp", steps)
     vth, rise, fall = [], [], []
     for index in range(len(COMP_VTH)):
         up, inn_up = need(found, f"rise{index}", 2)
@@ -177,22 +183,9 @@ destroy all""")
 def static_trips(run, vth=0.25, rate=400.0):
     """Rising and falling trip points less VTH on a slow 0.4 mV/us ramp."""
     span_time = 0.3e-6 + 0.036 / rate
-    steps = []
-    for edge, direction in (("rise", 1), ("fall", -1)):
-        steps.append(f"""alterparam vth = {vth}
-alterparam rate = {rate}
-alterparam start = {vth - direction * 0.018}
-alterparam dir = {direction}
-reset
-tran 200n {span_time:.4e} 0 500n
-meas tran trip find v(sense) when v(out) = {run.vdd / 2} {edge}=1
-let inn_end = v(inn)[length(v(inn)) - 1]
-echo "@ {edge} $&trip $&inn_end"
-destroy all""")
-    deck = COMPARATOR_BENCH.format(preamble=run.preamble("model comparator: trip points on a slow ramp"),
-                                   iref=bench_include("iref.sp"), vdd=run.vdd, cells=kit_cells(),
-                                   steps="\n".join(steps))
-    found = run.simulate("static", deck)
+    steps = [_ramp_step(run, edge, vth, direction, rate, span_time, "200n", "500n")
+             for edge, direction in (("rise", 1), ("fall", -1))]
+    found = _comparator_run(run, "static", "model comparator: trip points on a slow ramp", steps)
     up, inn_up = need(found, "rise", 2)
     down, inn_down = need(found, "fall", 2)
     return up - inn_up, down - inn_down
@@ -217,10 +210,7 @@ meas tran out when v(out) = {run.vdd / 2} {edge}=1
 let td = out - cross
 echo "@ {edge}{index} $&td"
 destroy all""")
-    deck = COMPARATOR_BENCH.format(preamble=run.preamble("model delay: steps to an overdrive"),
-                                   iref=bench_include("iref.sp"), vdd=run.vdd, cells=kit_cells(),
-                                   steps="\n".join(steps))
-    found = run.simulate("delay", deck)
+    found = _comparator_run(run, "delay", "model delay: steps to an overdrive", steps)
     rise = np.array([need(found, f"rise{index}") for index in range(len(OVERDRIVES))])
     fall = np.array([need(found, f"fall{index}") for index in range(len(OVERDRIVES))])
     return fit_delay(np.array(OVERDRIVES), rise, fall)
@@ -232,7 +222,7 @@ destroy all""")
 
 def noise(run, comparator_fit, vth=0.25):
     """Threshold noise at code 63 and the comparator's input noise, 1 Hz to 10 MHz."""
-    offset = (comparator_fit.rise_offset(vth) + comparator_fit.fall_offset(vth)) / 2
+    offset = comparator_fit.offset(vth)
     deck = f"""{run.preamble("model noise: threshold and comparator input")}
 {bench_include("iref.sp")}
 .option noopiter

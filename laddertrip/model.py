@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from dataclasses import dataclass, replace
+from functools import cached_property
 
 import numpy as np
 
@@ -96,10 +97,14 @@ class Generator:
             steered = np.asarray(base)[:, None] + weights @ code_bits(codes).T
         return transfer(steered, self.full_scale, self.loss)
 
+    @cached_property
+    def _scale_span(self):
+        """Output currents of code 8 and code 63, where the two c(V) fits were taken."""
+        return self.current([8])[0], self.current([63])[0]
+
     def scale(self, current, volts):
         """c(V), between the fits at code 8 and code 63 by current."""
-        low = self.current([8])[0]
-        high = self.current([63])[0]
+        low, high = self._scale_span
         share = np.clip((np.asarray(current) - low) / (high - low), 0.0, 1.0)
         return share * self.conductance(volts) + (1 - share) * self.conductance_low(volts)
 

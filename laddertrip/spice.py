@@ -33,7 +33,6 @@ class Run:
         self.corner  = environ["SIGNOFF_CORNER"]
         self.seed    = int(environ.get("SIGNOFF_SEED") or 1)
         self.gate    = None      # VG, set by the generator's run
-        self.generator_residual = None
         for path in (self.folder, self.header, self.netlist):
             if not path.exists():
                 raise SpiceError(f"{path}: missing")
@@ -99,10 +98,15 @@ def need(found, key, count=1, source="output"):
     return values if count > 1 else values[0]
 
 
+def without(path, prefixes=(".include",), title=False):
+    """A deck or cell file's lines less those that start with a prefix (and its title)."""
+    lines = Path(path).read_text().splitlines()[1 if title else 0:]
+    return "\n".join(line for line in lines if not line.lower().startswith(prefixes))
+
+
 def top_level():
     """The laddertrip subcircuit without its .include lines, for decks of cells."""
-    text = (ROOT / "cells" / "laddertrip.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+    return without(ROOT / "cells" / "laddertrip.spice")
 
 
 def bench_include(name):
