@@ -44,7 +44,7 @@ xd5 e5 d5 vdd bench_drive
 * in the top level. The core's output current is read on its way into R_th.
 
 xbias vdd 0 iref iref vcn vbp vtail                  lt_bias
-xcore vdd 0 iref vcn vbp d0 d1 d2 d3 d4 d5 x1 x1 vth lt_core
+xcore vdd 0 iref vcn vbp d0 d1 d2 d3 d4 d5 x1 x1 vth rg rg lt_core
 vout  vth rth 0
 xrth  rth 0                                          lt_rth
 

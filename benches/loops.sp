@@ -1,4 +1,4 @@
-loops bench: phase margin of the replica-bias and mirror-input loops
+loops bench: phase margin of the replica-bias, mirror-input and dump-rail loops
 * ==============================================================================
 * loops.sp  double-injection loop gain at codes 1 and 63
 * ==============================================================================
@@ -29,19 +29,21 @@ xd4 e4 d4 vdd bench_drive
 xd5 e5 d5 vdd bench_drive
 
 * ------------------------------------------------------------------------------
-* Core with both diode connections opened for injection
+* Core with its three loops opened for injection
 * ------------------------------------------------------------------------------
-* Each loop is closed through a 0 V source from its driving side (the cascode
-* drain) to its gate line, with a current source into the driving side. The
+* Each loop is closed through a 0 V source from its driving side (a cascode
+* drain, or the dump rail amplifier's output) to its gate line, with a current source into the driving side. The
 * AC amplitudes select the injection of each run.
 
-.param bias_v=0 bias_i=0 mirror_v=0 mirror_i=0
+.param bias_v=0 bias_i=0 mirror_v=0 mirror_i=0 dump_v=0 dump_i=0
 xbias vdd 0 iref vg vcn vbp vtail             lt_bias
 vzb   vg iref dc 0 ac {bias_v}
 izb   0  iref dc 0 ac {bias_i}
-xcore vdd 0 vg vcn vbp d0 d1 d2 d3 d4 d5 x1 xg vth lt_core
+xcore vdd 0 vg vcn vbp d0 d1 d2 d3 d4 d5 x1 xg vth ra rg lt_core
 vzm   xg x1 dc 0 ac {mirror_v}
 izm   0  x1 dc 0 ac {mirror_i}
+vzr   rg ra dc 0 ac {dump_v}
+izr   0  ra dc 0 ac {dump_i}
 xrth  vth 0                                   lt_rth
 cvth  vth 0 100f
 
@@ -56,36 +58,51 @@ cvth  vth 0 100f
 set num_threads=1
 let worst = 999
 foreach c 1 63
-  foreach loop 1 2
+  foreach loop 1 2 3
     alterparam code=$c
     if $loop = 1
       alterparam bias_v=1
-      alterparam bias_i=0
-    else
+    end
+    if $loop = 2
       alterparam mirror_v=1
-      alterparam mirror_i=0
+    end
+    if $loop = 3
+      alterparam dump_v=1
     end
     reset
     ac dec 20 10 10g
     if $loop = 1
       let tv = -v(iref)/v(vg)
-    else
+    end
+    if $loop = 2
       let tv = -v(x1)/v(xg)
     end
+    if $loop = 3
+      let tv = -v(ra)/v(rg)
+    end
     set voltage_run = $curplot
+    alterparam bias_v=0
+    alterparam mirror_v=0
+    alterparam dump_v=0
     if $loop = 1
-      alterparam bias_v=0
       alterparam bias_i=1
-    else
-      alterparam mirror_v=0
+    end
+    if $loop = 2
       alterparam mirror_i=1
+    end
+    if $loop = 3
+      alterparam dump_i=1
     end
     reset
     ac dec 20 10 10g
     if $loop = 1
       let iz = i(vzb)
-    else
+    end
+    if $loop = 2
       let iz = i(vzm)
+    end
+    if $loop = 3
+      let iz = i(vzr)
     end
     let ti = -(1 + iz)/iz
     let tv = {$voltage_run}.tv
@@ -96,12 +113,13 @@ foreach c 1 63
     meas ac phase_unity find phase at=f_unity
     meas ac gain_low find gain_db at=10
     let margin = 180 + phase_unity
-    echo "code $c, loop $loop (1 replica bias, 2 mirror input): low-frequency gain $&gain_low dB, unity at $&f_unity Hz, phase margin $&margin deg"
+    echo "code $c, loop $loop (1 replica bias, 2 mirror input, 3 dump rail): low-frequency gain $&gain_low dB, unity at $&f_unity Hz, phase margin $&margin deg"
     if margin < worst
       let worst = margin
     end
     alterparam bias_i=0
     alterparam mirror_i=0
+    alterparam dump_i=0
   end
 end
 echo "phase_margin_min_deg = $&worst"

@@ -15,10 +15,11 @@
 * Blocks
 * ------------------------------------------------------------------------------
 
-* The replica's diode connection (IREF to VG) and the mirror's (X1 to XG)
-* close here, so VG is the IREF net and the mirror gate line is X1.
+* The replica's diode connection (IREF to VG), the mirror's (X1 to XG) and
+* the dump rail amplifier's (RA to RG) close here, so VG is the IREF net, the
+* mirror gate line is X1 and the dump rail cascode's gate is RG.
 xbias VDD VSS IREF IREF VCN VBP VTAIL                 lt_bias
-xcore VDD VSS IREF VCN VBP D0 D1 D2 D3 D4 D5 X1 X1 VTH lt_core
+xcore VDD VSS IREF VCN VBP D0 D1 D2 D3 D4 D5 X1 X1 VTH RG RG lt_core
 xrth  VTH VSS                                         lt_rth
 xcmp  VDD VSS SENSE VTH VTAIL HYST_DIS READY TRIP     lt_comp
 xmux  VDD VSS VTH ATB ATB_EN                          lt_tmux

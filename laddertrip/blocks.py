@@ -67,7 +67,7 @@ xiref vdd iref bench_iref
 xbias vdd 0 iref iref vcn vbp vtail lt_bias
 xst   vdd 0 iref vtail ready lt_start
 {code_sources(0, run.vdd)}
-xcore vdd 0 iref vcn vbp d0 d1 d2 d3 d4 d5 x1 x1 vth lt_core
+xcore vdd 0 iref vcn vbp d0 d1 d2 d3 d4 d5 x1 x1 vth rg rg lt_core
 vhold vth 0 dc {HOLD_V}
 .control
 set num_threads=1
@@ -231,7 +231,7 @@ xiref vdd iref bench_iref
 xbias vdd 0 iref iref vcn vbp vtail lt_bias
 xst   vdd 0 iref vtail ready lt_start
 {code_sources(63, run.vdd)}
-xcore vdd 0 iref vcn vbp d0 d1 d2 d3 d4 d5 x1 x1 vth lt_core
+xcore vdd 0 iref vcn vbp d0 d1 d2 d3 d4 d5 x1 x1 vth rg rg lt_core
 xrth  vth 0 lt_rth
 vthr  thr 0 {vth}
 vthm  thr thm 0

@@ -23,7 +23,7 @@ WELL_GAP = 300
 FINGER_MAX = 10 * UM
 
 PORTS = ["VDD", "VSS", "VG", "VCN", "VBP", "D0", "D1", "D2", "D3", "D4", "D5",
-         "X1", "XG", "VTH"]
+         "X1", "XG", "VTH", "RA", "RG"]
 
 
 # ------------------------------------------------------------------------------
@@ -235,6 +235,11 @@ def plan_rows(devices):
         ("mirror", [("dummy:" + fingers[0], 0)] + [(name, 0) for name in fingers]
          + [("dummy:" + fingers[0], 0)]),
         ("cascodes_p", [(name, 0) for name in cascodes] + [(name, 1) for name in reversed(cascodes)]),
+        ("amplifier_n", [("dummy:xcas.xna", 0), ("xcas.xna", 0), ("xcas.xnb", 0), ("xcas.xnb", 1),
+                         ("xcas.xna", 1), ("dummy:xcas.xna", 0), ("xcas.xcm", 0), ("xcas.xcn", 0)]),
+        ("amplifier_p", [("xcas.xat", 0), ("xcas.xfs", 0), ("dummy:xcas.xpa", 0), ("xcas.xpa", 0), ("xcas.xpb", 0),
+                         ("xcas.xpb", 1), ("xcas.xpa", 1), ("dummy:xcas.xpa", 0)]),
+        ("follower", [("xcas.xfo", 0)]),
     ]
     split = {name for _, row in rows for name, part in row if part == 1}
     placed = {name.split(":")[-1] for _, row in rows for name, _ in row if not name.startswith("dummy:")}
@@ -381,7 +386,7 @@ def build(folder):
 
         # ring strap and its tap on the left
         if not own_wells:
-            rail = "VDD" if row_name in ("drivers_p", "mirror", "cascodes_p") else "VSS"
+            rail = "VDD" if row_name in ("drivers_p", "mirror", "cascodes_p", "amplifier_p") else "VSS"
             layout.rect("metal1", left - 200, strap[0], right, strap[1])
             pins.append((f"{row_name}/tap", "sd", rail, (left - 120, strap[0], strap[1])))
 
