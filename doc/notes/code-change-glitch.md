@@ -45,23 +45,105 @@ mid-scale, where I_1 = I_2 = 4 uA, the joined node moves by d / 2 and IO1
 changes by about I d / (2 n UT), so d = 5 mV gives 0.29 uA, or 2.3 fC over an
 8 ns overlap. The offset must therefore stay near 2 mV sigma.
 
-The amplifier is a five-transistor stage with an lvt PMOS pair whose wells
-are at VDD, because the body effect raises the tail to about V_IO1 + 0.85 V
-and gives the output the room it needs, up to V_IO1 + V_GS(8 uA) of the
-cascode, about 0.9 V at ss_cold. Its estimate is as follows.
-
-| Item | Value |
-|---|---|
-| Tail, a VBP copy | 0.4 uA |
-| Pair, W/L 10/6 | sigma V_T 1.4 mV each, about 2 mV for the pair |
-| Load, nfet_01v8 W/L 2/10 | its share of the offset below 1 mV |
-| gm of the pair, weak inversion | about 6 uS |
-| Compensation at the cascode gate | 2 pF of lvt MOS capacitance |
-| Unity-gain frequency | 6 uS / 2 pF, 3e6 rad/s |
-| Follower pole at code 63, I_2 = 0.125 uA | 3.7 uS / 0.38 pF, about 1e7 rad/s |
-| Phase margin | about 73 deg |
-| Slew for code 63 to 0 (0.17 V) | 0.85 us, IO2 below IO1 meanwhile as today |
-
 A behavioural amplifier (6 uS into 1 pF) on the schematic with the long
 overlap of the L 5 copy removed the excursion: the threshold fell
 monotonically to 478.57 mV and TRIP stayed low.
+
+## 4. Attempts
+
+### 4.1 Attempt 1: five-transistor amplifier driving the cascode gate
+
+An lvt PMOS pair (W/L 3/20, wells at VDD) with an nfet_01v8 2/10 mirror load
+and a 0.5/5 tail at VBP drove the dump rail cascode's gate directly, with
+1.7 pF of lvt MOS capacitance there. The estimate was an offset near 2 mV.
+Operating points on the schematic (tt, ss_cold, ff_hot, codes 0 to 63) gave
+an IO2 to IO1 difference of -7.8 mV at code 0, tt, and up to 22 mV at code
+0, ff_hot, with 1.5 to 4 mV at codes 32 to 63.
+
+The estimate missed the output's range. The cascode's gate must sit at
+IO2 plus its V_GS, 0.79 to 1.20 V, which left the output device of the pair
+0.23 to 0.27 V of source-drain voltage at code 0 against about 0.2 V of
+saturation voltage (the 0.4 uA tail puts the 3/20 pair in moderate
+inversion). Its gain fell to 12 to 15 at code 0, and the two sides of the
+pair and of the load sat at drain voltages 0.7 V apart, which is a
+systematic offset.
+
+### 4.2 Attempt 2: PMOS follower between the amplifier and the cascode gate
+
+A PMOS follower (lvt 4/1 in its own well, fed by a 0.5/5 VBP copy) lifts the
+cascode gate one V_SG (about 0.45 V) above the amplifier's output, and the
+compensation moves to the amplifier's output, the high-impedance node. The
+estimate before the run was an output near the load's diode (0.3 to 0.75 V
+against 0.6 V), a source-drain voltage on the pair's output side of about
+0.7 V, a gain near 100 at every code, an offset below 3 mV, and a follower
+pole near 2 MHz, far above a unity-gain frequency of a few hundred kHz.
+
+The runs agree. Schematic operating points at tt, ss_cold and ff_hot, codes
+0, 1, 32, 62 and 63 (build/diag, scratch decks) give an amplifier output of
+0.30 to 0.77 V against a diode at 0.60 to 0.63 V, a pair source-drain margin
+of 0.61 to 0.99 V, a gain of 111 to 139, and an IO2 to IO1 difference of
+-1.3 to +2.5 mV, largest at code 63, ss_cold. The loops bench at tt with the
+core extracted gives the dump rail loop 40.8 dB and 81.6 deg at code 1 and
+39.7 dB and 75.6 deg at code 63, and leaves the other two loops as before.
+The glitch bench at tt with the core extracted, change 62 to 61, gives an
+excursion of 1.87 mV (28.7 mV before) and TRIP stays low.
+
+### 4.3 Result over the change set and over mismatch
+
+The glitch bench with the core extracted, twelve changes (falling 62 to 61,
+48 to 47, 32 to 31, 16 to 15, 42 to 21 and 2 to 1, rising 61 to 62, 47 to
+48, 31 to 32, 15 to 16, 21 to 42 and 1 to 2), kept TRIP right in all 36
+cases at tt, ss_cold and ff_hot (`signoff sim signoff/laddertrip.toml glitch`
+at each corner). The largest excursions were 1.87 mV (62 to 61, tt), 2.98 mV
+(32 to 31, ss_cold) and 1.57 mV (62 to 61, ff_hot).
+
+Eight mismatch seeds at tt on 62 to 61 (`--samples 8`) gave excursions of
+0.62 to 3.15 mV, and seeds 2 and 8 (2.95 and 3.15 mV) tripped falsely. The
+bench sets SENSE 1 mV inside a trip point that its 0.2 mV/us ramp reads about
+0.5 mV late, so the margin in these cases is nearer 0.5 mV than 1 mV. The
+row code_change_trip_mismatch holds this case and is open in signoff/pending.
+
+### 4.4 Cause of the remaining excursion
+
+On seed 2 an ideal amplifier in place of the drawn one (a VCVS of gain 1e5
+from IO1 less IO2, scratch deck) still gave 2.76 mV, and an imposed offset
+moved the excursion by about 0.8 mV per mV, so the amplifier's offset is not
+the main part. The schematic gives 0.10 mV on the same change. Removing the
+extracted capacitors from the scratch netlist by group (tt, nominal) gave the
+excursion below, so the remaining part comes from the wiring of the leg
+drains and of the switch gates.
+
+| Capacitors removed | Excursion | Rail kick |
+|---|---|---|
+| none | 1.56 mV | 31 mV |
+| all wiring | 0.02 mV | 11 mV |
+| gate-line couplings only | 3.1 mV | |
+| IO1 and IO2 | 2.2 mV | 33 mV |
+| X1 and XG | 1.0 mV | |
+| X2 to X1 and XG | 1.56 mV | |
+
+The rising switch gates lift the two rails by about 30 mV for some 10 ns
+through the switches and the channel wiring, which cuts the heavy rail
+cascode's current while it lasts, and the leg drains' wiring (33 fF between
+l0 and l1 alone) must be recharged from the rails once the leg has moved.
+
+### 4.5 Attempts on the switch drivers
+
+Each attempt below is the extracted glitch bench, tt, 62 to 61, nominal and
+eight seeds. None was kept; the drivers stay as drawn before.
+
+| Attempt | Hand estimate | Nominal | Eight seeds |
+|---|---|---|---|
+| 3. G and H with equal fast edges (pull-downs 0.42/0.15), so the kicks of opposite edges cancel | rail kick below 10 mV, excursion below 0.5 mV | 2.31 mV; rail kick 7.7 mV | 1.65 to 2.85 mV, no false trip |
+| 4. Switches on at once and off after two long inverters (NAND drivers), so both are fully on for a few ns and the leg drain stays at the rails | excursion below 0.3 mV | 17.4 mV, false trip | every seed 15.7 to 18.2 mV |
+| 5. As 3, pull-downs 0.42/0.5 so the gates cross above 1.2 V | excursion 0.5 to 1 mV | 3.55 mV, false trip | 2.67 to 4.36 mV |
+
+Attempt 4 failed because its off edges came some 50 to 120 ns late, and for
+that long the rising edges' kick was left uncancelled: the joined rails
+stayed 20 mV high and the threshold fell 26 mV. Attempt 3 cancelled the kick
+but moved the excursion to the leg drains, which dip while both gates are
+half on; removing the leg drains' capacitors from its netlist gave 0.19 mV.
+A driver that both cancels the kick and keeps the leg drain at the rails
+needs the opposite edges matched to well under 1 ns at a crossing above
+1.2 V; attempt 5 aimed at that and missed, so the kick and the drain charge
+are not yet predicted well enough by hand to size it.
