@@ -11,6 +11,8 @@ powerup bench: threshold and TRIP after a supply ramp, reference following VDD
 .param code=32
 .param lsb=7.8125m
 .param vsense=0.27
+.param ramp=10u
+.csparam ramp_c={ramp}
 
 * ------------------------------------------------------------------------------
 * Supply ramp, pins and SENSE
@@ -18,7 +20,7 @@ powerup bench: threshold and TRIP after a supply ramp, reference following VDD
 * VDD ramps from 0 to full in 10 us, so it passes 90 % at 9 us. The reference
 * comes up with VDD. Code pins follow the supply through kit buffers.
 
-vdd   vdd 0 pwl(0 0 10u {vdd})
+vdd   vdd 0 pwl(0 0 {ramp} {vdd})
 xiref vdd iref bench_iref
 
 vsense sin 0 {vsense}
@@ -78,7 +80,8 @@ foreach c 1 32
     alterparam vsense=$&vs
     reset
     save xdut.vth trip vdd
-    tran 20n 40u 0 50n uic
+    let tstop = ramp_c + 30u
+    tran 20n $&tstop 0 50n uic
 
     let last = length(v(vdd)) - 1
     let vdd_final = v(vdd)[last]
@@ -121,7 +124,7 @@ foreach c 1 32
     if t_trip > settle
       let settle = t_trip
     end
-    let settle_us = (settle - 9u)*1e6
+    let settle_us = (settle - 0.9*ramp_c)*1e6
     let final_mv = 1e3*final
     let vs_mv = 1e3*vs
     echo "code $c, case $case: SENSE $&vs_mv mV, threshold $&final_mv mV, threshold at $&t_vth s, TRIP at $&t_trip s, $&settle_us us after 90 % VDD"
@@ -138,7 +141,8 @@ alterparam code=32
 alterparam vsense=0.27
 reset
 save trip vdd
-tran 20n 40u 0 50n uic
+let tstop = ramp_c + 30u
+    tran 20n $&tstop 0 50n uic
 let noref_max = vecmax(v(trip))
 let noref_last = v(trip)[length(v(trip)) - 1]
 echo "no reference: TRIP at most $&noref_max V, $&noref_last V at the end"
