@@ -35,29 +35,6 @@ xpb2 pb1     VSS     VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=20     ad=0
 xinj VDD     det_a   VG   VSS sky130_fd_pr__nfet_01v8     w=4      l=1      ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
-* Supply detector
-* ------------------------------------------------------------------------------
-* xsp feeds a VTAIL copy into the long diode xsn, whose size puts that current
-* near the zero-temperature-coefficient point, so that its V_GS is
-* nearly the same at every corner. xcp sources half as much into low against
-* xcn, which mirrors xsn. Once VDD is below V_GS of xsn plus the saturation
-* voltage of xsp, xsp's current drops, xcn loses to xcp and low rises. xhn
-* joins xcn while ok is high, so the supply must fall further before low
-* rises again.
-
-xsp  g       VTAIL   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.5    l=2      ad=0.145 as=0.145 pd=1.58  ps=1.58
-xsn1 g       g       sm   VSS sky130_fd_pr__nfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
-xsn2 sm      g       VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
-xcp  low     VTAIL   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.5    l=4      ad=0.145 as=0.145 pd=1.58  ps=1.58
-xcn1 low     g       cm   VSS sky130_fd_pr__nfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
-xcn2 cm      g       VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
-xhn1 low     g       hm   VSS sky130_fd_pr__nfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
-xhn2 hm      g       hs   VSS sky130_fd_pr__nfet_01v8     w=0.42   l=20     ad=0.12  as=0.12  pd=1.42  ps=1.42
-xhs  hs      ok      VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=0.5    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xop  ok      low     VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=2      ad=0.12  as=0.12  pd=1.42  ps=1.42
-xon  ok      low     VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=2      ad=0.12  as=0.12  pd=1.42  ps=1.42
-
-* ------------------------------------------------------------------------------
 * Hold timer
 * ------------------------------------------------------------------------------
 * Once det_b falls, a VTAIL copy charges 2.1 pF, so READY rises 13 to 14.5 us
@@ -68,7 +45,6 @@ xon  ok      low     VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=2      ad=0
 
 xit  tm      VTAIL   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=16     ad=0.12  as=0.12  pd=1.42  ps=1.42
 xdis tm      det_b   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=0.5    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xdiv tm      low     VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=0.5    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xct1 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
 xct2 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
 xct3 tm      VSS     sky130_fd_pr__cap_mim_m3_1           w=16     l=16
