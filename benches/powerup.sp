@@ -12,15 +12,19 @@ powerup bench: threshold and TRIP after a supply ramp, reference following VDD
 .param lsb=7.8125m
 .param vsense=0.27
 .param ramp=10u
-.csparam ramp_c={ramp}
+.param tdip=1
+.param vdip=1.0
+.param slow=0
+.csparam slow_c={slow}
 
 * ------------------------------------------------------------------------------
 * Supply ramp, pins and SENSE
 * ------------------------------------------------------------------------------
-* VDD ramps from 0 to full in 10 us, so it passes 90 % at 9 us. The reference
-* comes up with VDD. Code pins follow the supply through kit buffers.
+* VDD ramps from 0 to full in the time ramp. A dip falls to vdip in 1 us at
+* tdip, stays there for 10 us and returns in 1 us. The reference comes up and
+* goes down with VDD. Code pins follow the supply through kit buffers.
 
-vdd   vdd 0 pwl(0 0 {ramp} {vdd})
+vdd   vdd 0 pwl(0 0 {ramp} {vdd} {tdip} {vdd} {tdip+1u} {vdip} {tdip+11u} {vdip} {tdip+12u} {vdd})
 xiref vdd iref bench_iref
 
 vsense sin 0 {vsense}
@@ -48,116 +52,188 @@ xload trip vdd bench_load
 * ------------------------------------------------------------------------------
 * Cases
 * ------------------------------------------------------------------------------
-* At each code SENSE is first 20 mV above the ideal threshold, where TRIP must
-* end high. The final threshold of that run then places two more cases, 20 mV
-* below it and at it, inside the hysteresis band, and both must end low
-* because TRIP is held untripped until the threshold is valid. Each case
-* settles when the threshold has stayed within 0.5 LSB of its final value and
-* TRIP on its expected side. A last run at code 32 has no reference, and TRIP
+* At each code of a 10 us ramp, SENSE is first 20 mV above the ideal
+* threshold, where TRIP must end high. The final threshold of that run then
+* places two more cases, 20 mV below it and at it, inside the hysteresis band,
+* and both must end low because TRIP is held untripped until the threshold is
+* valid. The three cases are repeated at code 32 on a 200 us ramp. The case
+* 20 mV below runs once more on a 10 us ramp with a dip to vdip at 40 us,
+* where READY must fall and rise again, and settling is then timed from the
+* return through 90 % VDD. A last run at code 32 has no reference, and TRIP
 * must end low. hold_trip_max_v is the highest TRIP level of every case that
-* must stay low, over the whole run.
+* must stay low, over the whole run. slow=1 runs only the three cases at code
+* 32 on a 2 ms ramp, which is too long for CI.
 
 .control
 set num_threads=1
-let vdd_final = 0
 let worst = 0
 let false_max = 0
 let vth_above = 0
+let dip_low = -1
 set ok = 1
 
-foreach c 1 32
-  foreach case 0 1 2
-    alterparam code=$c
-    if $case = 0
-      let vs = $c*0.0078125 + 0.02
-    end
-    if $case = 1
-      let vs = $&vth_above - 0.02
-    end
-    if $case = 2
-      let vs = $&vth_above
-    end
-    alterparam vsense=$&vs
-    reset
-    save xdut.vth trip vdd
-    let tstop = ramp_c + 30u
-    tran 20n $&tstop 0 50n uic
+if slow_c > 0
+  compose codes values 32 32 32
+  compose kinds values 0 1 2
+  compose ramps values 2e-3 2e-3 2e-3
+  compose dips values 0 0 0
+else
+  compose codes values 1 1 1 32 32 32 32 32 32 32
+  compose kinds values 0 1 2 0 1 2 0 1 2 1
+  compose ramps values 10e-6 10e-6 10e-6 10e-6 10e-6 10e-6 200e-6 200e-6 200e-6 10e-6
+  compose dips values 0 0 0 0 0 0 0 0 0 1
+end
 
-    let last = length(v(vdd)) - 1
-    let vdd_final = v(vdd)[last]
-    let final = v(xdut.vth)[last]
-    if $case = 0
-      let vth_above = final
-      let wrong = v(trip) lt 0.5*vdd_final
-    else
-      let wrong = v(trip) gt 0.5*vdd_final
-      let peak = vecmax(v(trip))
-      if peak > false_max
-        let false_max = peak
-      end
-    end
-
-    * TRIP must end on its side. A case that is never wrong settles at 0.
-    if wrong[last] > 0
-      echo "error: code $c, case $case: TRIP ends on the wrong side"
-      set ok = 0
-    end
-    let t_trip = 0
-    if vecmax(wrong) > 0
-      let t_trip = -1
-      meas tran t_trip when wrong=0.5 fall=LAST
-    end
-
-    let outside = abs(v(xdut.vth) - final) gt 0.5*0.0078125
-    let t_vth = -1
-    meas tran t_vth when outside=0.5 fall=LAST
-    if t_vth < 0
-      echo "error: code $c, case $case: no settling of the threshold found"
-      set ok = 0
-    end
-    if t_trip < 0
-      echo "error: code $c, case $case: no TRIP edge found"
-      set ok = 0
-    end
-
-    let settle = t_vth
-    if t_trip > settle
-      let settle = t_trip
-    end
-    let settle_us = (settle - 0.9*ramp_c)*1e6
-    let final_mv = 1e3*final
-    let vs_mv = 1e3*vs
-    echo "code $c, case $case: SENSE $&vs_mv mV, threshold $&final_mv mV, threshold at $&t_vth s, TRIP at $&t_trip s, $&settle_us us after 90 % VDD"
-    if settle_us > worst
-      let worst = settle_us
-    end
-    destroy tran1
+let run = 0
+while run < length(codes)
+  let code_now = codes[run]
+  let kind = kinds[run]
+  let ramp_s = ramps[run]
+  let dip = dips[run]
+  if kind = 0
+    let vs = code_now*0.0078125 + 0.02
   end
+  if kind = 1
+    let vs = vth_above - 0.02
+  end
+  if kind = 2
+    let vs = vth_above
+  end
+
+  * dip or none, and a time step that follows the ramp
+  let tdip_s = 1
+  let tstop = ramp_s + 30e-6
+  if dip > 0
+    let tdip_s = 40e-6
+    let tstop = tdip_s + 42e-6
+  end
+  let tmax = ramp_s/400
+  if tmax < 50e-9
+    let tmax = 50e-9
+  end
+
+  alterparam code=$&code_now
+  alterparam vsense=$&vs
+  alterparam ramp=$&ramp_s
+  alterparam tdip=$&tdip_s
+  reset
+  save xdut.vth trip vdd ready
+  tran 20n $&tstop 0 $&tmax uic
+
+  let last = length(v(vdd)) - 1
+  let vdd_final = v(vdd)[last]
+  let final = v(xdut.vth)[last]
+  let vdd90 = 0.9*vdd_final
+  if kind = 0
+    let vth_above = final
+    let wrong = v(trip) lt 0.5*vdd_final
+  else
+    let wrong = v(trip) gt 0.5*vdd_final
+    let peak = vecmax(v(trip))
+    if peak > false_max
+      let false_max = peak
+    end
+  end
+
+  * TRIP must end on its side. A case that is never wrong settles at 0.
+  if wrong[last] > 0
+    echo "error: code $&code_now, case $&kind, ramp $&ramp_s s: TRIP ends on the wrong side"
+    set ok = 0
+  end
+  let t_trip = 0
+  if vecmax(wrong) > 0
+    let t_trip = -1
+    meas tran t_trip when wrong=0.5 fall=LAST
+  end
+
+  * last rise through 90 % VDD, after the dip where there is one
+  let t90 = -1
+  meas tran t90 when v(vdd)=$&vdd90 rise=LAST
+  if t90 < 0
+    echo "error: code $&code_now, case $&kind, ramp $&ramp_s s: VDD never passes 90 %"
+    set ok = 0
+  end
+
+  let outside = abs(v(xdut.vth) - final) gt 0.5*0.0078125
+  let t_vth = -1
+  meas tran t_vth when outside=0.5 fall=LAST
+  if t_vth < 0
+    echo "error: code $&code_now, case $&kind, ramp $&ramp_s s: no settling of the threshold found"
+    set ok = 0
+  end
+  if t_trip < 0
+    echo "error: code $&code_now, case $&kind, ramp $&ramp_s s: no TRIP edge found"
+    set ok = 0
+  end
+
+  * READY high before the dip, low in it and high at the end
+  if dip > 0
+    let ready_before = -1
+    let ready_low = -1
+    let t_dip_end = tdip_s + 12e-6
+    meas tran ready_before find v(ready) at=$&tdip_s
+    meas tran ready_low min v(ready) from=$&tdip_s to=$&t_dip_end
+    if ready_before < 0.5*vdd_final
+      echo "error: dip: READY not high before the dip"
+      set ok = 0
+    end
+    if ready_low < 0
+      echo "error: dip: READY not measured in the dip"
+      set ok = 0
+    end
+    if v(ready)[last] < 0.5*vdd_final
+      echo "error: dip: READY low at the end"
+      set ok = 0
+    end
+    let dip_low = ready_low
+    echo "dip: READY $&ready_before V before the dip and at least $&ready_low V in it"
+  end
+
+  let settle = t_vth
+  if t_trip > settle
+    let settle = t_trip
+  end
+  let settle_us = (settle - t90)*1e6
+  let final_mv = 1e3*final
+  let vs_mv = 1e3*vs
+  let peak_mv = 1e3*vecmax(v(trip))
+  echo "code $&code_now, case $&kind, ramp $&ramp_s s, dip $&dip: SENSE $&vs_mv mV, threshold $&final_mv mV, TRIP at most $&peak_mv mV, threshold at $&t_vth s, TRIP at $&t_trip s, $&settle_us us after 90 % VDD"
+  if settle_us > worst
+    let worst = settle_us
+  end
+  destroy tran1
+  let run = run + 1
 end
 
 * no reference
-alterparam iref_on=0
-alterparam code=32
-alterparam vsense=0.27
-reset
-save trip vdd
-let tstop = ramp_c + 30u
-    tran 20n $&tstop 0 50n uic
-let noref_max = vecmax(v(trip))
-let noref_last = v(trip)[length(v(trip)) - 1]
-echo "no reference: TRIP at most $&noref_max V, $&noref_last V at the end"
-if noref_last > 0.5*v(vdd)[length(v(vdd)) - 1]
-  echo "error: no reference: TRIP ends high"
-  set ok = 0
+if slow_c = 0
+  alterparam iref_on=0
+  alterparam code=32
+  alterparam vsense=0.27
+  alterparam ramp=10e-6
+  alterparam tdip=1
+  reset
+  save trip vdd
+  tran 20n 40u 0 50n uic
+  let noref_max = vecmax(v(trip))
+  let noref_last = v(trip)[length(v(trip)) - 1]
+  echo "no reference: TRIP at most $&noref_max V, $&noref_last V at the end"
+  if noref_last > 0.5*v(vdd)[length(v(vdd)) - 1]
+    echo "error: no reference: TRIP ends high"
+    set ok = 0
+  end
+  if noref_max > false_max
+    let false_max = noref_max
+  end
+  destroy tran1
 end
-if noref_max > false_max
-  let false_max = noref_max
-end
-destroy tran1
 
 if $ok = 1
   echo "settle_us = $&worst"
   echo "hold_trip_max_v = $&false_max"
+  if slow_c = 0
+    echo "dip_ready_low_v = $&dip_low"
+  end
 end
 .endc
 .end
