@@ -11,7 +11,7 @@ NGSPICE   := ngspice
 RTL       := rtl/lt_ctrl.sv
 
 .PHONY: build test search ctrl_tb ctrl_reset ctrl_flow cosim cosim_check layout core_png crossings yield_corners \
-        unit_sweep unit_mismatch curves
+        unit_sweep unit_mismatch curves powerup_slow
 
 # ------------------------------------------------------------------------------
 # Build, tests and the main job
@@ -190,6 +190,22 @@ crossings: build
 	    || { echo "no table"; tail -5 $(CROSS_DIR)/$${bench}_$$corner.log; }; echo; \
 	done; done > $(CROSS_DIR)/tables.md
 	@echo "crossings: tables in $(CROSS_DIR)/tables.md"
+
+# ------------------------------------------------------------------------------
+# Power-up on a 2 ms supply ramp, outside CI
+# ------------------------------------------------------------------------------
+
+POWERUP_DIR := $(BUILD)/powerup_slow
+
+# The powerup bench's three cases at code 32 on a 2 ms ramp, one corner after
+# the other. Every corner is run and its table kept before the status is
+# returned.
+powerup_slow: build
+	@rm -rf $(POWERUP_DIR); status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/laddertrip.toml powerup --corner $$corner --at slow=1 --out $(POWERUP_DIR)/$$corner || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Ladder unit sweeps

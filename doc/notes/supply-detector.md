@@ -1,0 +1,105 @@
+# Supply detector and slow supply ramps
+
+## 1. Failure
+
+READY is the hold timer of lt_start, started when the bias detector det_b
+falls, and it never looks at VDD or at the threshold. The powerup bench now
+runs the three cases at code 32 on a 200 us ramp as well as on a 10 us ramp,
+and the case 20 mV below the threshold once more on a 10 us ramp with a dip
+to 1.0 V at 40 us (1 us fall, 10 us low, 1 us rise). With lt_start as on
+main, the bench fails at every corner (schematic, `signoff sim ... powerup`,
+runs build/power/pw1_tt, pw1_ss_cold and pw1_ff_hot). This is also the run
+of the changed bench on a case that must fail.
+
+The highest TRIP level in the cases that must stay low is listed below.
+
+| Case, code 32                          | tt      | ss_cold | ff_hot  |
+|----------------------------------------|---------|---------|---------|
+| 200 us ramp, SENSE 20 mV below         | 1.59 V  | 1.42 V  | 1.74 V  |
+| 200 us ramp, SENSE at the threshold    | ends high | ends high | ends high |
+| 10 us ramp and dip, SENSE 20 mV below  | 1.80 V  | 1.28 V  | 1.98 V  |
+
+At tt on the 200 us ramp TRIP is high from 142 to 176 us, as in the design
+review (third review, R15). In the dip READY stays at VDD, so the hold is
+never re-armed. The 10 us cases still pass, with start-up figures of
+14.68 us (tt), 14.24 us (ss_cold) and 12.93 us (ff_hot) and at most 0.06 V
+on TRIP where it must stay low. The whole bench takes 127 to 140 s of CPU a
+corner.
+
+## 2. Attempt 1, detector fed from VTAIL (dropped)
+
+The first detector put a VTAIL copy (xsp, pfet 0.5/2) into a diode of two
+nfet_01v8 0.42/20 in series (xsn). The supply counts as valid while it
+exceeds V_GS of xsn plus the saturation voltage of xsp. A mirror of xsn
+(xcn) sinks against half of xsp's current (xcp) into the node low, and a
+third copy (xhn) joins while the output is high, for hysteresis. low
+discharges the timer capacitor.
+
+Two faults were found in scratch decks (schematic).
+
+1. With the 0.42/20 nfets, ngspice stops at the first time point at ss_cold
+   ("Timestep too small; initial timepoint"), in the powerup bench as well.
+   At L = 20 um the device sits on the boundary of two model bins. With
+   0.42/16 or 0.42/10 segments the same decks run.
+2. The detector never trips while the reference follows VDD. With 0.42/16
+   segments, V_GS of xsn was 1.435 V at tt and 1.377 V at ss_cold at full
+   supply, and on a slow fall from 1.8 to 0.9 V it followed VDD down to
+   0.65 V, 0.2 to 0.4 V below VDD all the way, with the output still high.
+   Its current is a copy of IREF, which falls with VDD, and so does V_GS.
+
+A series res_high_po of about 680 kOhm (eight 0.35/90 segments) at 1 uA was
+tried to raise the trip point. With V_GS at 1.31 V the drop put the trip
+point above 1.8 V at tt, so the detector reported the supply invalid at full
+supply. Both versions were taken out of lt_start.
+
+## 3. Window for the trip point
+
+With a reference held at its value above 0.6 V (scratch deck, code 63), the
+threshold leaves its final value by 0.5 LSB below 1.145 V at tt and 1.08 V
+at ff_hot as VDD falls. The same deck stopped at the first time point at
+ss_cold, so that corner has no figure.
+
+The bench reference is different. It is zero below half the corner's supply
+and reaches 0.5 V only at 90 % of the corner's own supply, so the threshold
+is valid only above 1.458 V (ss_cold), 1.62 V (tt) and 1.782 V (ff_hot), and
+VDD passes 90 % exactly when the reference completes. The case with SENSE at
+the threshold stays low only if the threshold is within about half the
+hysteresis (9.3 to 10.9 mV) of its final value when READY rises, which is
+2 % at code 32. On a ramp of length T the reference reaches 98 % at
+t90 - 0.008 T. READY follows the detector by 13 to 14.5 us, and the startup
+row allows 20 us after t90. The detector must therefore pass its rising trip
+point between t90 - 0.008 T - 13 us and t90 + 5.5 us.
+
+The window of the rising trip point is listed below for the two slow ramps.
+
+| Ramp   | ss_cold          | tt               | ff_hot           |
+|--------|------------------|------------------|------------------|
+| 200 us | 1.357 to 1.503 V | 1.508 to 1.670 V | 1.659 to 1.837 V |
+| 2 ms   | 1.435 to 1.463 V | 1.594 to 1.625 V | 1.753 to 1.787 V |
+
+The windows move up by 320 mV from ss_cold to ff_hot, while a trip point set
+by V_GS moves down, and at tt and ff_hot they lie at or above 1.62 V, below
+which every trip point must lie. No supply detector can meet the bench with
+its present reference. A reference that reaches its value at a fixed supply
+below the detector (for example at 1.458 V, which ss_cold sees today), or a
+ready output of the reference itself joined into READY, would open the
+window. Both change a shared bench source or the block's ports, and are left
+open.
+
+## 4. Slow ramp outside CI
+
+`make powerup_slow` runs the three cases at code 32 on a 2 ms ramp at tt,
+ss_cold and ff_hot (`--at slow=1`, time step up to 5 us), about 37 s of CPU
+a corner. With lt_start as on main it fails at every corner (schematic, runs
+build/powerup_slow). The case at the threshold ends high, and the case
+20 mV below reaches the levels listed below.
+
+| Corner  | TRIP, SENSE 20 mV below | TRIP released |
+|---------|-------------------------|---------------|
+| tt      | 1.58 V                  | 1.126 ms      |
+| ss_cold | 1.42 V                  | 1.310 ms      |
+| ff_hot  | 1.73 V                  | 1.089 ms      |
+
+The released time is that of the case 20 mV above the threshold, against
+t90 = 1.8 ms, so READY rises more than 0.45 ms before the reference has
+formed.
