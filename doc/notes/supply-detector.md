@@ -39,8 +39,8 @@ Two faults were found in scratch decks (schematic).
 
 1. With the 0.42/20 nfets, ngspice stops at the first time point at ss_cold
    ("Timestep too small; initial timepoint"), in the powerup bench as well.
-   At L = 20 um the device sits on the boundary of two model bins. With
-   0.42/16 or 0.42/10 segments the same decks run.
+   L = 20 um is a bin edge of the nfet_01v8 models, and the cause was not
+   traced further. With 0.42/16 or 0.42/10 segments the same decks run.
 2. The detector never trips while the reference follows VDD. With 0.42/16
    segments, V_GS of xsn was 1.435 V at tt and 1.377 V at ss_cold at full
    supply, and on a slow fall from 1.8 to 0.9 V it followed VDD down to
@@ -48,16 +48,41 @@ Two faults were found in scratch decks (schematic).
    Its current is a copy of IREF, which falls with VDD, and so does V_GS.
 
 A series res_high_po of about 680 kOhm (eight 0.35/90 segments) at 1 uA was
-tried to raise the trip point. With V_GS at 1.31 V the drop put the trip
-point above 1.8 V at tt, so the detector reported the supply invalid at full
+tried to raise the trip point. The hand estimate took V_GS as about 0.9 V,
+from a first scratch run whose trip near 1.0 V was in fact read while the
+bias was still forming, and put 0.45 V on the resistor for a trip point near
+1.45 V. The run gave V_GS of 1.31 V at 1 uA, so the drop put the trip point
+above 1.8 V at tt and the detector reported the supply invalid at full
 supply. Both versions were taken out of lt_start.
 
-## 3. Window for the trip point
+## 3. Attempt 2, shorter diode under a held reference (dropped)
 
-With a reference held at its value above 0.6 V (scratch deck, code 63), the
-threshold leaves its final value by 0.5 LSB below 1.145 V at tt and 1.08 V
-at ff_hot as VDD falls. The same deck stopped at the first time point at
-ss_cold, so that corner has no figure.
+To see the detector apart from the bench reference, a scratch deck held the
+reference at its value above 0.6 V and took VDD from full down to 0.9 V and
+back over 800 us (code 63, SENSE 0.27 V). xsn, xcn and xhn were made of two
+0.42/4 segments. The hand estimate scaled the overdrive with the square root
+of L, so a quarter of the length would lower V_GS from 1.435 V by about
+0.25 V and put the trip point near 1.35 V at tt. The run gave V_GS of
+0.986 V at tt and 1.013 V at ss_cold at full supply, close to the
+zero-temperature-coefficient point as intended.
+The detector still never tripped, and TRIP rose to 0.98 V (tt) and 1.14 V
+(ss_cold) once the threshold had collapsed. Below about 1.35 V the bias of
+lt_bias loses headroom and every VTAIL copy shrinks together, so xsp, xcp
+and xcn keep their ratio and xsp never leaves saturation. Any detector whose
+reference comes from IREF has the same fault, because that reference
+collapses with the bias in a dip and the comparison then reads valid or
+stays undecided. A detector needs a reference of its own that holds down to
+about 1 V with a spread small enough for the window of section 4 (a
+bandgap-like cell), or a ready output of the chip's reference. Neither was
+built.
+
+## 4. Window for the trip point
+
+With the reference held at its value (scratch decks of attempts 1 and 2,
+code 63, schematic),
+the threshold leaves its final value by 0.5 LSB as VDD falls below 1.246 V
+at ss_cold, 1.151 V at tt and 1.08 V at ff_hot. This is the floor of the
+falling trip point.
 
 The bench reference is different. It is zero below half the corner's supply
 and reaches 0.5 V only at 90 % of the corner's own supply, so the threshold
@@ -74,8 +99,8 @@ The window of the rising trip point is listed below for the two slow ramps.
 
 | Ramp   | ss_cold          | tt               | ff_hot           |
 |--------|------------------|------------------|------------------|
-| 200 us | 1.357 to 1.503 V | 1.508 to 1.670 V | 1.659 to 1.837 V |
-| 2 ms   | 1.435 to 1.463 V | 1.594 to 1.625 V | 1.753 to 1.787 V |
+| 200 us | 1.340 to 1.503 V | 1.489 to 1.669 V | 1.637 to 1.836 V |
+| 2 ms   | 1.435 to 1.462 V | 1.594 to 1.625 V | 1.753 to 1.787 V |
 
 The windows move up by 320 mV from ss_cold to ff_hot, while a trip point set
 by V_GS moves down, and at tt and ff_hot they lie at or above 1.62 V, below
@@ -86,7 +111,7 @@ ready output of the reference itself joined into READY, would open the
 window. Both change a shared bench source or the block's ports, and are left
 open.
 
-## 4. Slow ramp outside CI
+## 5. Slow ramp outside CI
 
 `make powerup_slow` runs the three cases at code 32 on a 2 ms ramp at tt,
 ss_cold and ff_hot (`--at slow=1`, time step up to 5 us), about 37 s of CPU
