@@ -23,8 +23,8 @@ At tt on the 200 us ramp TRIP is high from 142 to 176 us, as in the design
 review (third review, R15). In the dip READY stays at VDD, so the hold is
 never re-armed. The 10 us cases still pass, with start-up figures of
 14.68 us (tt), 14.24 us (ss_cold) and 12.93 us (ff_hot) and at most 0.06 V
-on TRIP where it must stay low. The whole bench takes 127 to 140 s of CPU a
-corner.
+on TRIP where it must stay low. The whole bench took 127 to 140 s of CPU a
+corner, and 190 s in a repeat at tt on a loaded machine.
 
 ## 2. Attempt 1, detector fed from VTAIL (dropped)
 
