@@ -11,6 +11,7 @@ module ctrl_tb;
   localparam realtime PERIOD        = 1000.0;   // ns, 1 MHz
   localparam int      HOLD_EDGES    = 3;
   localparam int      DONE_EDGE     = 8;
+  localparam int      SYNC_EDGES    = 2;
   localparam real     LSB_MV        = 7.8125;
   localparam realtime FIRST_SETTLE  = 2200.0;   // ns, leaving code 0
   localparam realtime STEP_SETTLE   = 600.0;    // ns
@@ -27,6 +28,7 @@ module ctrl_tb;
   logic [5:0] code_in = '0;
   logic       atb_req = 1'b0;
   logic       trip;
+  logic       ready   = 1'b0;
   logic [5:0] code;
   logic       atb_en;
   logic [5:0] result;
@@ -64,7 +66,8 @@ module ctrl_tb;
     end
   end
 
-  assign trip = sense_mv > real'(settled_code) * LSB_MV;
+  // lt_comp holds TRIP low while READY is low
+  assign trip = ready && sense_mv > real'(settled_code) * LSB_MV;
 
   // ----------------------------------------------------------------------------
   // Reference and checks
@@ -143,6 +146,26 @@ module ctrl_tb;
     follow_search(label, mv, 1, DONE_EDGE + 2, toggle_atb);
   endtask
 
+  // A start that must be refused, followed past the edge where done would rise
+  task automatic refused_start(string label, real mv, logic [5:0] want_code,
+                               logic [5:0] want_result);
+    @(negedge clk);
+    sense_mv = mv;
+    start    = 1'b1;
+    @(posedge clk);
+    #1;
+    start = 1'b0;
+    for (int n = 0; n <= DONE_EDGE + 2; n++) begin
+      if (n > 0) begin
+        @(posedge clk);
+        #1;
+      end
+      if (done !== 1'b0 || code !== want_code || result !== want_result || atb_en !== atb_req)
+        fail($sformatf("%s edge %0d: done %b code %0d result %0d atb_en %b, expected 0 %0d %0d %b",
+                       label, n, done, code, result, atb_en, want_code, want_result, atb_req));
+    end
+  endtask
+
   function automatic real level_mv(int level);
     return (real'(level) + 0.5) * LSB_MV;
   endfunction
@@ -159,6 +182,7 @@ module ctrl_tb;
     // Reset
     #(PERIOD * 2.3);
     rst_n = 1'b1;
+    ready = 1'b1;
 
     // Normal mode pass-through
     atb_req = 1'b1;
@@ -241,6 +265,60 @@ module ctrl_tb;
     test_en = 1'b1;
     full_search("after abort", level_mv(9));
 
+    // Start refused while READY is low
+    begin
+      logic [5:0] kept_code;
+      kept_result = result;
+      kept_code   = code;
+      @(negedge clk);
+      ready = 1'b0;
+      #1;
+      if (done !== 1'b0)
+        fail($sformatf("READY low: done %b just after READY fell", done));
+      repeat (SYNC_EDGES + 1) @(posedge clk);
+      refused_start("READY low", level_mv(30), kept_code, kept_result);
+
+      // the synchroniser's second edge after READY rises still refuses
+      @(negedge clk);
+      ready = 1'b1;
+      @(posedge clk);
+      refused_start("READY rising", level_mv(30), kept_code, kept_result);
+      full_search("READY risen", level_mv(30));
+    end
+
+    // READY falling after each edge of a search, and after done
+    // A fall within the synchroniser's two cycles of the last decision may
+    // still update result, but done must stay low.
+    for (int m = 1; m <= DONE_EDGE; m++) begin
+      string label;
+      label       = $sformatf("READY falling after edge %0d", m);
+      kept_result = (m == DONE_EDGE) ? ideal_code(level_mv(52)) : result;
+      pulse_start(label, level_mv(52));
+      follow_search(label, level_mv(52), 1, m);
+      @(negedge clk);
+      ready = 1'b0;
+      #1;
+      if (done !== 1'b0)
+        fail($sformatf("%s: done %b just after READY fell", label, done));
+      for (int n = m + 1; n <= DONE_EDGE + SYNC_EDGES + 3; n++) begin
+        @(posedge clk);
+        #1;
+        if (done !== 1'b0)
+          fail($sformatf("%s edge %0d: done %b", label, n, done));
+        if (n > m + SYNC_EDGES && atb_en !== atb_req)
+          fail($sformatf("%s edge %0d: atb_en %b, expected %b", label, n, atb_en, atb_req));
+        if ((m <= DONE_EDGE - SYNC_EDGES - 1 || m == DONE_EDGE) && result !== kept_result)
+          fail($sformatf("%s edge %0d: result %0d, expected %0d", label, n, result, kept_result));
+      end
+      @(negedge clk);
+      ready = 1'b1;
+      repeat (SYNC_EDGES + 1) @(posedge clk);
+      #1;
+      if (done !== 1'b0)
+        fail($sformatf("%s: done %b once READY was back", label, done));
+      full_search({label, ", search after"}, level_mv((m * 13 + 3) % 64));
+    end
+
     // Reset during and after a search
     for (int m = 1; m <= DONE_EDGE + 1; m += 2) begin
       string label;
@@ -267,6 +345,9 @@ module ctrl_tb;
       #1;
       if (code !== '0 || done !== 1'b0 || atb_en !== atb_req)
         fail($sformatf("%s: code %0d done %b atb_en %b after release", label, code, done, atb_en));
+
+      // reset clears the READY synchroniser too
+      @(posedge clk);
       full_search({label, ", after"}, level_mv(m * 7));
     end
 
