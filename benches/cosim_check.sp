@@ -26,6 +26,7 @@ vclk     clk     0  pulse(0 {vdig} 0.5u 3n 3n 497n 1u)
 vrst_n   rst_n   0  pwl(0 0 1.2u 0 1.203u {vdig})
 vtest_en test_en 0  pwl(0 0 1.7u 0 1.703u {vdig})
 vatb_req atb_req 0  pwl(0 0 1.7u 0 1.703u {vdig})
+vready   ready   0  pwl(0 0 1.2u 0 1.203u {vdig})
 vcode_in code_in 0  0
 
 * start is sampled by the edge at 3.5 us only
@@ -40,11 +41,11 @@ csense   sense     0     1p
 * Controller
 * ------------------------------------------------------------------------------
 
-abridge_in [clk rst_n test_en start code_in code_in code_in code_in code_in code_in atb_req trip]
-+          [d_clk d_rst_n d_test_en d_start d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_atb_req d_trip]
+abridge_in [clk rst_n test_en start code_in code_in code_in code_in code_in code_in atb_req trip ready]
++          [d_clk d_rst_n d_test_en d_start d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_atb_req d_trip d_ready]
 +          to_digital
 
-actrl [d_clk d_rst_n d_test_en d_start d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_atb_req d_trip]
+actrl [d_clk d_rst_n d_test_en d_start d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_atb_req d_trip d_ready]
 +     [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_atb_en d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_done]
 +     lt_ctrl_model
 

@@ -9,7 +9,7 @@
 .include lt_tmux.spice
 .include lt_start.spice
 
-.subckt laddertrip VDD VSS IREF SENSE D0 D1 D2 D3 D4 D5 HYST_DIS ATB_EN ATB TRIP
+.subckt laddertrip VDD VSS IREF SENSE D0 D1 D2 D3 D4 D5 HYST_DIS ATB_EN ATB TRIP READY
 
 * ------------------------------------------------------------------------------
 * Blocks

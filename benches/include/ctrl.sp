@@ -8,11 +8,11 @@
 .model to_analog  dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
 +                             input_load=1p t_rise=3n t_fall=3n)
 
-abridge_in  [clk rst_n test_en start ci5 ci4 ci3 ci2 ci1 ci0 atb_req trip]
-+           [d_clk d_rst_n d_test_en d_start d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_atb_req d_trip]
+abridge_in  [clk rst_n test_en start ci5 ci4 ci3 ci2 ci1 ci0 atb_req trip ready]
++           [d_clk d_rst_n d_test_en d_start d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_atb_req d_trip d_ready]
 +           to_digital
 
-actrl       [d_clk d_rst_n d_test_en d_start d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_atb_req d_trip]
+actrl       [d_clk d_rst_n d_test_en d_start d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_atb_req d_trip d_ready]
 +           [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_atb_en d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_done]
 +           lt_ctrl_model
 
