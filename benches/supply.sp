@@ -50,8 +50,9 @@ xhy eh hyst vddb bench_drive
 xab 0 atben vddb bench_drive
 ratb atb 0 10Meg
 
-xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip laddertrip
+xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload trip vddb bench_load
+xloadr ready vddb bench_load
 
 .control
 set num_threads=1

@@ -42,8 +42,9 @@ rsense sin sense 10k
 xhy 0 hyst vdd bench_drive
 ratb atb 0 10Meg
 
-xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip laddertrip
+xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload trip vdd bench_load
+xloadr ready vdd bench_load
 
 * ------------------------------------------------------------------------------
 * One ramp a code, recorded after the threshold has settled

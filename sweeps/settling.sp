@@ -51,8 +51,9 @@ xhy vdd hyst vdd bench_drive
 xab 0 atben vdd bench_drive
 ratb atb 0 10Meg
 
-xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip laddertrip
+xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload trip vdd bench_load
+xloadr ready vdd bench_load
 
 .control
 set num_threads=1
