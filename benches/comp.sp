@@ -7,6 +7,7 @@ comp  offset, hysteresis and pair headroom of lt_comp
 .include ../cells/lt_bias.spice
 .include ../cells/lt_rth.spice
 .include ../cells/lt_comp.spice
+.include ../cells/lt_tmux.spice
 
 .param vth=0.25
 .param hd=0 ramp=100u
@@ -17,7 +18,13 @@ comp  offset, hysteresis and pair headroom of lt_comp
 * Bias and threshold
 * ------------------------------------------------------------------------------
 * INN is an lt_rth fed the current of vth across a second lt_rth, so it sits
-* at vth at every res corner behind the real source impedance.
+* at vth at every res corner behind the real source impedance. The rest of
+* the chip's VTH node is added as capacitance taken from the extraction: the
+* extracted lt_core gives 20.7 to 22.5 fF at 1 MHz over codes 0, 32 and 63 and
+* the three corners (sweeps/vth_load.sp), and the largest is placed. The top
+* level adds its 40 fF wire estimate and lt_tmux switched off. A capacitor is
+* enough here because SENSE ramps at 0.4 mV/us, and the delay bench, where
+* INN moves fast, holds the extracted core itself.
 
 vdd    vdd   0     {vdd}
 xiref  vdd   iref  bench_iref
@@ -28,6 +35,10 @@ vthm   thr   thm   0
 xrthr  thm   0     lt_rth
 fth    0     inn   vthm 1
 xrth   inn   0     lt_rth
+ccore  inn   0     22.5f
+cwire  inn   0     40f
+xmux   vdd   0     inn atb 0 lt_tmux
+ratb   atb   0     10Meg
 
 * ------------------------------------------------------------------------------
 * Comparator

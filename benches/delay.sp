@@ -1,72 +1,82 @@
 delay  lt_comp delay at 10 mV overdrive
 * ==============================================================================
-* delay.sp  lt_comp step response from its own trip points
+* delay.sp  comparator step response in the whole circuit
 * ==============================================================================
 
+.include ../cells/laddertrip.spice
 .include include/iref.sp
-.include ../cells/lt_bias.spice
-.include ../cells/lt_rth.spice
-.include ../cells/lt_comp.spice
+.include include/pins.sp
 
 .param vth=0.25
+.param lsb=7.8125m
 .param ramp=400u on=1 r1=0 r2=0 f1=0 f2=0
-.csparam vth_c={vth}
+.func code(v) {floor(v/lsb + 0.5)}
+.func bit(c, n) {floor(c/2^n) - 2*floor(c/2^(n+1))}
+.csparam level_c={code(vth)*lsb}
 .csparam vdd_c={vdd}
 
 * ------------------------------------------------------------------------------
-* Bias and threshold
+* Supply, reference, pins
 * ------------------------------------------------------------------------------
-* The threshold node is an lt_rth driven by a current copied from vth across a
-* second lt_rth, so INN sits at vth at every res corner and sees the real
-* 62.5 kOhm and 0.5 pF.
+* INN is the chip's own VTH node: the extracted lt_core at the code nearest
+* vth, lt_rth, lt_tmux switched off and the top level's wire estimate. An
+* ideal current source into lt_rth would leave out the mirror's output
+* capacitance. The run starts from the operating point, where READY is high.
 
-vdd    vdd   0     {vdd}
-xiref  vdd   iref  bench_iref
-xbias  vdd   0     iref iref vcn vbp vtail lt_bias
+vdd   vdd 0 {vdd}
+xiref vdd iref bench_iref
 
-vthr   thr   0     {vth}
-vthm   thr   thm   0
-xrthr  thm   0     lt_rth
-fth    0     inn   vthm 1
-xrth   inn   0     lt_rth
+vd0 e0 0 {vdd*bit(code(vth), 0)}
+vd1 e1 0 {vdd*bit(code(vth), 1)}
+vd2 e2 0 {vdd*bit(code(vth), 2)}
+vd3 e3 0 {vdd*bit(code(vth), 3)}
+vd4 e4 0 {vdd*bit(code(vth), 4)}
+vd5 e5 0 {vdd*bit(code(vth), 5)}
+xd0 e0 d0 vdd bench_drive
+xd1 e1 d1 vdd bench_drive
+xd2 e2 d2 vdd bench_drive
+xd3 e3 d3 vdd bench_drive
+xd4 e4 d4 vdd bench_drive
+xd5 e5 d5 vdd bench_drive
+xhy 0 hyst  vdd bench_drive
+xab 0 atben vdd bench_drive
+ratb atb 0 10Meg
 
 * ------------------------------------------------------------------------------
-* Comparator
+* SENSE
 * ------------------------------------------------------------------------------
-* The trip points come from a slow ramp as in the comp bench (a DC sweep loses
-* the latch state under hsa mode). The ramp is then switched off and the steps
-* of 2 ns are placed, the rising one at 1 us and the falling one at 5 us. The
-* level between them lies above the falling trip point.
+* The trip points come from a slow ramp around the code's ideal threshold (a
+* DC sweep loses the latch state under hsa mode). The ramp is then switched
+* off and the steps of 2 ns are placed, the rising one at 1 us and the
+* falling one at 5 us. The level between them lies above the falling trip
+* point.
 
 vstep  sense ramp  pwl(0 {r1} 1u {r1} 1.002u {r2} 3u {r2} 3.002u {f1} 5u {f1} 5.002u {f2})
-vramp  ramp  0     pwl(0 {on*(vth-0.02)} {ramp} {on*(vth+0.02)} {2*ramp} {on*(vth-0.02)})
+vramp  ramp  0     pwl(0 {on*(code(vth)*lsb-0.02)} {ramp} {on*(code(vth)*lsb+0.02)} {2*ramp} {on*(code(vth)*lsb-0.02)})
 rsense sense inp   10k
 
-vhd    hdin  0     0
-xhd    hdin  0 0 vdd vdd hyst sky130_fd_sc_hd__buf_2
-xrdy   vdd   0 0 vdd vdd rdy  sky130_fd_sc_hd__buf_2
-
-xdut   vdd 0 inp inn vtail hyst rdy out lt_comp
-xload  out 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
+xdut   vdd 0 iref inp d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
+xload  trip  vdd bench_load
+xloadr ready vdd bench_load
 
 .control
 set num_threads=1
 let half = vdd_c/2
-save v(out) v(inn) v(inp) v(sense)
+save v(trip) v(xdut.vth) v(inp) v(sense)
 set ok = 1
 
 * trip points from the slow ramp
 tran 200n 800u
 let up = 1e9
 let dn = 1e9
-meas tran up find v(inp) when v(out)=$&half rise=1
-meas tran dn find v(inp) when v(out)=$&half fall=1
+meas tran up find v(inp) when v(trip)=$&half rise=1
+meas tran dn find v(inp) when v(trip)=$&half fall=1
 set up_val = $&up
 set dn_val = $&dn
-if abs($up_val - vth_c) > 0.02
+if abs($up_val - level_c) > 0.02
   set ok = 0
 end
-if abs($dn_val - vth_c) > 0.02
+if abs($dn_val - level_c) > 0.02
   set ok = 0
 end
 
@@ -89,14 +99,14 @@ tran 1n 7u
 
 * INN disturbance over the run, the input steps' own coupling through the pair
 * included
-let inn0 = v(inn)[0]
-let kick = vecmax(abs(v(inn) - inn0))
+let inn0 = v(xdut.vth)[0]
+let kick = vecmax(abs(v(xdut.vth) - inn0))
 
 * A failed meas keeps the -1 placed before it.
 let rise_t = -1
 let fall_t = -1
-meas tran rise_t trig v(sense) val=$rmid_val rise=1 targ v(out) val=$&half rise=1
-meas tran fall_t trig v(sense) val=$fmid_val fall=1 targ v(out) val=$&half fall=1
+meas tran rise_t trig v(sense) val=$rmid_val rise=1 targ v(trip) val=$&half rise=1
+meas tran fall_t trig v(sense) val=$fmid_val fall=1 targ v(trip) val=$&half fall=1
 if rise_t <= 0
   set ok = 0
 end
