@@ -105,7 +105,7 @@ xloadr ready vdd bench_load
 
 .control
 set num_threads=1
-save clk start done ready trip cand r5 r4 r3 r2 r1 r0
+save clk start done ready trip cand c5 r5 r4 r3 r2 r1 r0
 tran 20n $&t_stop 0 50n
 
 let half = vdd_c/2
@@ -134,21 +134,24 @@ if $ok = 1
   end
 end
 
-* done must stay low from the refused start until the search's own start
+* no search and done low from the refused start until the search's own start
+* A search would leave code 0 for its first trial, code 32.
 let t_start = -1
 let t_done = -1
 let done_early = 1e9
+let code_early = 1e9
 let t_from = t_search - 0.2u
 meas tran t_start when v(clk)=$&half rise=1 td=$&t_from
 if t_start > 0
   meas tran done_early max v(done) from=0 to=$&t_start
+  meas tran code_early max v(c5) from=0 to=$&t_start
   meas tran t_done when v(done)=$&half rise=1 td=$&t_start
 end
-if t_start < 0 | t_done < 0 | done_early > 1e8
+if t_start < 0 | t_done < 0 | done_early > 1e8 | code_early > 1e8
   echo "error: start or done edge of the search not found"
   set ok = 0
 end
-let refused_done = done_early gt half
+let early_search = (done_early gt half) | (code_early gt half)
 
 * result, read after done and before the held-code phase
 let result = 0
@@ -239,7 +242,7 @@ if $ok = 1
   echo "own_code = $&own"
   echo "code_error = $&code_error"
   echo "done_us = $&done_us"
-  echo "refused_done = $&refused_done"
+  echo "early_search = $&early_search"
   echo "ready_us = $&ready_us"
 else
   quit 1
