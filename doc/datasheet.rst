@@ -43,6 +43,7 @@ HYST_DIS    input         1 disables the hysteresis
 ATB_EN      input         1 connects VTH to ATB
 ATB         analog out    threshold test pin, for a tester only
 TRIP        output        1 while SENSE is above the threshold
+READY       output        1 once lt_start has seen the bias form and its timer has run
 ==========  ============  =================================================================
 
 The controller rtl/lt_ctrl.sv drives D0 to D5 and ATB_EN. Its ports are
@@ -58,10 +59,11 @@ start         input      starts a search while test_en is high
 code_in[5:0]  input      code passed to the ladder in normal mode
 atb_req       input      request for the ATB test mux
 trip          input      TRIP of the comparator
+ready         input      READY of the top level, taken in through two flops
 code[5:0]     output     ladder code, code_in in normal mode and the trial code in test mode
 atb_en        output     atb_req, held low while a search runs
 result[5:0]   output     trip code found by the last search
-done          output     1 from the end of a search until the next start
+done          output     1 from the end of a search until the next start, low while READY is low
 ============  =========  ===============================================================
 
 3. Operating conditions
@@ -216,6 +218,9 @@ start. The controller applies 100000 for three cycles of the 1 MHz clock,
 then decides one bit a cycle, and raises done 8 cycles after the edge that
 samples start. result holds until the next start. ATB_EN is held low from
 start to done, so a tester channel on ATB cannot load VTH during the search.
+A start is refused until READY has passed the controller's two flops, and
+READY falling aborts a search and clears done. A search therefore never
+returns a code decided on the TRIP that lt_start holds low.
 The search result is the largest code whose threshold lies below SENSE,
 which can be one code above the rising trip code of normal mode, since the
 rising trip point carries half the hysteresis.
