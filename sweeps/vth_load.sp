@@ -43,18 +43,33 @@ vmeas  vsrc  vth   0
 
 .control
 set num_threads=1
+set ok = 1
+let largest = 0
 foreach c 0 32 63
   alterparam code=$c
   reset
   ac dec 1 1meg 10meg
-  let c_ff = 1e15*imag(i(vmeas))/(2*pi*frequency)
-  let c_1meg = c_ff[0]
-  let c_10meg = c_ff[1]
+  let c_ff = 1e15*imag(i(vmeas))/(2*pi*real(frequency))
+  let c_1meg = real(c_ff[0])
+  let c_10meg = real(c_ff[1])
   echo "code $c: $&c_1meg fF at 1 MHz, $&c_10meg fF at 10 MHz"
+  if c_1meg > 0 & c_1meg < 1000
+    if c_1meg > largest
+      let largest = c_1meg
+    end
+  else
+    echo "error: no capacitance at code $c"
+    set ok = 0
+  end
   set load_$c = "$&c_1meg"
 end
-echo "load_code0_ff = $load_0"
-echo "load_code32_ff = $load_32"
-echo "load_code63_ff = $load_63"
+if $ok = 1
+  echo "load_code0_ff = $load_0"
+  echo "load_code32_ff = $load_32"
+  echo "load_code63_ff = $load_63"
+  echo "load_max_ff = $&largest"
+else
+  quit 1
+end
 .endc
 .end

@@ -50,7 +50,11 @@ benches.
 | delay, tt, 0.25          | 109.9 / 104.3 ns      | 112.8 / 108.5 ns      |
 | delay, tt, 0             |                       | 111.7 / 106.8 ns      |
 | delay, tt, 0.49          |                       | 114.1 / 110.1 ns      |
+| delay, ff_hot, 0         |                       | 117.0 / 112.8 ns      |
+| delay, ff_hot, 0.25      |                       | 117.5 / 113.6 ns      |
 | delay, ff_hot, 0.49      |                       | 118.6 / 114.9 ns      |
+| delay, ss_cold, 0.25     |                       | 102.0 / 96.6 ns       |
+| delay, ss_cold, 0.49     |                       | 103.8 / 98.6 ns       |
 | kick_mv, tt, 0.25        | 4.47 mV               | 4.00 mV               |
 | comp hyst_mv, tt         | 10.22 to 10.64 mV     | 10.22 to 10.54 mV     |
 | comp hyst_off_mv, tt     | 0.359 to 0.372 mV     | 0.358 to 0.372 mV     |
@@ -66,13 +70,14 @@ VTH node, and at ff_hot and vth = 0.49 the rise delay is 1.4 ns inside the
 
 ## 5. Cases that must fail
 
-Both benches were run on a copy of the project with a deliberate test bug,
-at tt with the same commands.
+Each bench was run on a copy of the project with a deliberate test bug, at
+tt with the same commands.
 
 | Bench | Patch                                  | Result                                           |
 |-------|----------------------------------------|--------------------------------------------------|
 | comp  | tests/faults/comp_hyst_polarity.patch  | vth 0.25: hyst_mv 0.366, hyst_off_mv 10.38, both rows missed |
 | delay | tests/faults/comp_tail_starved.patch   | vth 0.25: 277.7 / 267.0 ns, delay_rise and delay_fall missed |
+| vth_load | core's VTH pin left open (1 MOhm to ground), patched deck | no capacitance at codes 0, 32 and 63, run failed |
 
 With the tail at 1.2 um the delay bench gave 250.07 / 239.96 ns, a miss
 by 0.07 ns, and at 0.6 um the comparator no longer tripped in the ramp and
