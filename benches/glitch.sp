@@ -51,6 +51,7 @@ ratb atb 0 10Meg
 
 xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload trip vdd bench_load
+xloadr ready vdd bench_load
 
 * ------------------------------------------------------------------------------
 * Trip point at the new code, then the change
