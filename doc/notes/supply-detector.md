@@ -128,3 +128,19 @@ build/powerup_slow). The case at the threshold ends high, and the case
 The released time is that of the case 20 mV above the threshold, against
 t90 = 1.8 ms, so READY rises more than 0.45 ms before the reference has
 formed.
+
+## 6. Way forward
+
+While the reference rises with VDD, every comparison that the block can
+make between VDD and a copy of IREF is a ratio, and a ratio cannot tell a
+reference that is still rising from one that has formed: a test of k VDD
+against IREF R_ref that reads valid above 1.54 V with the reference formed
+also reads valid below about 1.40 V, where the reference is still low. The
+block alone can therefore qualify the supply only against a reference of its
+own, and a MOS threshold spreads by well over the 160 mV that the window at
+ss_cold leaves. The plan is a reference-good input from the chip's
+reference, joined into READY with the hold timer, and a supply detector of
+V_GS type with hysteresis for dips only, whose trip point must lie between
+the threshold's floor (1.246 V at ss_cold) and 1.62 V less its hysteresis.
+That adds a pin to the block and a ready output to the bench reference, and
+it is not built.
