@@ -1,6 +1,6 @@
 ladder bench: leg saturation margin and rail split of the core
 * ==============================================================================
-* ladder.sp  leg drain margin over pinch-off at three codes
+* ladder.sp  leg drain margin over pinch-off at four codes
 * ==============================================================================
 
 .include ../cells/lt_bias.spice
@@ -38,28 +38,33 @@ xd5 e5 d5 vdd bench_drive
 xbias vdd 0 iref iref vcn vbp vtail           lt_bias
 xlad  vdd 0 iref d0 d1 d2 d3 d4 d5 io1 io2    lt_ladder
 xcas  0 vcn io1 io2 x1 x2                     lt_cascode
-xmir  vdd vbp x1 x1 x2 vth                    lt_mirror
+xmir  vdd 0 iref vbp x1 x1 x2 vth            lt_mirror
 xrth  vth 0                                   lt_rth
 
 * comparator input load on the threshold node
 cvth vth 0 50f
 
 * ------------------------------------------------------------------------------
-* Margins at codes 1, 32 and 63
+* Margins at codes 0, 1, 32 and 63
 * ------------------------------------------------------------------------------
 * A leg's margin is the V_DS of its unit's top segment, the only one that
 * pinches off, less the model's saturation voltage, over the legs of both the
 * ladder and the replica. The rail cascode margins
-* are taken the same way at the same codes.
+* are taken the same way at the same codes. The mirror devices' own margin is
+* taken at code 63, where they carry the most current, and the threshold at
+* code 0 is the keep-alive's uncancelled residual.
 
 .control
 set num_threads=1
 let margin = 9
 let split = 0
 let casc = 9
-let code = 1
+let mirror = 9
+let residual = 0
+let span = 0
+let code = 0
 let pass = 0
-while pass < 3
+while pass < 4
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4) - 2*floor(code/8)
@@ -118,16 +123,34 @@ while pass < 3
   if c2 < casc
     let casc = c2
   end
+  if code = 0
+    let residual = 1e3*v(vth)
+  end
+  if code = 63
+    let span = 1e3*v(vth) - residual
+    let s1 = v(vdd) - v(xmir.a1) - @m.xmir.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let s2 = v(vdd) - v(xmir.a2) - @m.xmir.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let mirror = min(s1, s2)
+    let sd = v(vdd) - v(xmir.a1)
+    echo "code 63: mirror input V_SD $&sd V, VDSAT $&@m.xmir.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat] V"
+  end
   destroy op1
   let pass = pass + 1
   if pass = 1
+    let code = 1
+  end
+  if pass = 2
     let code = 32
-  else
+  end
+  if pass = 3
     let code = 63
   end
 end
 echo "leg_margin_min_v = $&margin"
 echo "rail_split_max_v = $&split"
 echo "cascode_margin_min_v = $&casc"
+echo "mirror_margin_v = $&mirror"
+echo "zero_code_vth_mv = $&residual"
+echo "vth_span_mv = $&span"
 .endc
 .end

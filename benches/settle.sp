@@ -206,6 +206,65 @@ foreach c 1 2 8
   end
 end
 
+* ------------------------------------------------------------------------------
+* TRIP's decision in test mode, threshold rising
+* ------------------------------------------------------------------------------
+* A step whose bit was kept raises the code by the next bit, here from 2, 4
+* and 8 into 3, 6 and 12. SENSE sits 1 or 4 mV below the new code's trip
+* point, so TRIP is high before the change at 10 us and must fall.
+
+foreach c 3 6 12
+  alterparam k0=$c
+  alterparam k1=$c
+  alterparam k2=$c
+  alterparam k3=$c
+  alterparam k4=$c
+  alterparam k5=$c
+  alterparam s1=0
+  alterparam s2=0
+  reset
+  save xdut.vth trip
+  op
+  let vth_dc = v(xdut.vth)
+  let lo = vth_dc - 0.006
+  let hi = vth_dc + 0.003
+  dc vtrim $&lo $&hi 0.1m
+  let trip_pt = -1
+  meas dc trip_pt when v(trip)=$&half cross=1
+  if trip_pt < 0
+    echo "error: code $c: no trip point in the DC sweep"
+    set ok = 0
+  end
+  set trip_found = "$&trip_pt"
+  destroy all
+
+  foreach od 0.001 0.004
+    let kept = 2*$c/3
+    let below = $trip_found - $od
+    alterparam k0=$&kept
+    alterparam s1=$&below
+    alterparam s2=$&below
+    reset
+    save trip
+    tran 10n 16u 0 20n
+    let high = v(trip) gt half
+    meas tran h_start find high at=9.9u
+    meas tran h_end   find high at=15.9u
+    let t_fall = -1
+    meas tran t_fall when v(trip)=$&half cross=LAST from=10u to=16u
+    if h_start < 0.5 or h_end > 0.5 or t_fall < 0
+      echo "error: code $c, $od V: TRIP does not fall after the change from $&kept"
+      set ok = 0
+    end
+    let d_fall = (t_fall - 10u)*1e6
+    echo "code $c, $od V: $&d_fall us falling from $&kept"
+    if d_fall > decide
+      let decide = d_fall
+    end
+    destroy all
+  end
+end
+
 if $ok = 1
   echo "settle_max_us = $&worst"
   echo "decide_max_us = $&decide"

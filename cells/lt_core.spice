@@ -9,5 +9,5 @@
 .subckt lt_core VDD VSS VG VCN VBP D0 D1 D2 D3 D4 D5 X1 XG VTH
 xlad VDD VSS VG D0 D1 D2 D3 D4 D5 IO1 IO2  lt_ladder
 xcas VSS VCN IO1 IO2 X1 X2                 lt_cascode
-xmir VDD VBP X1 XG X2 VTH                  lt_mirror
+xmir VDD VSS VG VBP X1 XG X2 VTH           lt_mirror
 .ends lt_core

@@ -306,12 +306,15 @@ op
 
 
 def mirror_sigma(run, seed, full_scale, count=40):
-    """Relative sigma of the mirror's ratio at full scale, VTH held at 0.49 V."""
+    """Relative sigma of the mirror's ratio at full scale, VTH held at 0.49 V.
+    Each input carries the ladder's keep-alive leg too, as in the core."""
     devices = "\n".join(f"ii{i} x{i} 0 {full_scale:.4e}\nid{i} y{i} 0 {full_scale / 64:.4e}\n"
-                        f"vo{i} o{i} 0 0.49\nxm{i} vdd vbp x{i} x{i} y{i} o{i} lt_mirror" for i in range(count))
+                        f"xk{i} x{i} iref 0 0 lt_ladder_keep\n"
+                        f"vo{i} o{i} 0 0.49\nxm{i} vdd 0 iref vbp x{i} x{i} y{i} o{i} lt_mirror" for i in range(count))
     prints = "\n".join(f"echo \"@ mirror{i} $&i(vo{i})\"" for i in range(count))
     deck = f"""{run.preamble("yield mirrors: ratio at full scale", mismatch_seed=seed)}
 {bench_include("iref.sp")}
+.include {ROOT / "cells" / "lt_ladder.spice"}
 .include {ROOT / "cells" / "lt_mirror.spice"}
 .option noopiter
 vdd   vdd 0 {run.vdd}

@@ -228,7 +228,7 @@ def plan_rows(devices):
     rows = [
         ("ladder_a", ladder_a),
         ("ladder_b", ladder_b),
-        ("steering", [(name, 0) for name in switches] + [("xlad.xk", 0)]
+        ("steering", [(name, 0) for name in switches] + [("xlad.xk", 0), ("xmir.xs", 0)]
          + [("xcas.xc1", 0), ("xcas.xc2", 0), ("xcas.xc2", 1), ("xcas.xc1", 1)]),
         ("drivers_n", [(name, 0) for name in drivers]),
         ("drivers_p", [(name, 0) for name in drivers_p]),

@@ -73,3 +73,46 @@ side's drain-induced lowering, and the sink's current moves by well under
 ## 3. Attempts
 
 The runs are listed in the order they were made.
+
+### 3.1 Attempt 1: 9/10 mirror, 8 LSB keep-alive, sink 0.94
+
+Extracted core, settle bench as it stood (rising and staying-low decisions
+only), samples 0. The ladder bench is on the schematic, and its span
+VTH(63) - VTH(0) over 40 seeds stands in for the gain sigma before the long
+dnl run. The same span on the previous mirror gave 1.16 % (against 1.15 %
+and 1.17 % from the dnl bench), so the two agree.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Settling, worst change (63 to 0) | 0.91 us | | 1.06 us |
+| Decision, worst (into 1 from 2, 1 mV) | 0.92 us | | 0.99 us |
+| Keep-alive I_k | 0.99 uA | 0.89 uA | 1.13 uA |
+| Residual VTH at code 0 | 3.39 mV | 3.18 mV | 3.82 mV |
+| Mirror devices' margin at code 63 | 0.180 V | 0.162 V | 0.182 V |
+| X1 at code 63 | 1.00 V | 0.68 V | 1.29 V |
+| Span sigma, 40 seeds | | 0.51 % | |
+| Residual at code 0, 40 seeds | | 0.85 to 4.42 mV, sigma 0.83 mV | |
+
+The gain sigma and the headroom came out as estimated, and the residual
+stays positive over the seeds. The settling did not. The estimate took the
+mirror in weak inversion at I_k, but a W/L of 0.9 at 1 uA is in moderate
+inversion (inversion coefficient about 6 at ff_hot), where gm/I is about a
+third of 1 / (n UT). The decay onto I_k is therefore about twice as slow as
+the formula says, and 63 to 0 misses at ff_hot.
+
+### 3.2 Attempt 2: 7/10 mirror, 12 LSB keep-alive, sink 0.94
+
+In strong and moderate inversion the ratio sigma at full scale depends on L
+and the current only, while the settling goes as C / gm(I_k), which is
+proportional to sqrt(W) at a fixed L. Hand estimate before the run:
+
+| Change | Effect |
+|---|---|
+| W 9 to 7 at L 10 | gate line 0.78 of attempt 1, gm(I_k) 0.88, time 0.88 |
+| I_k 8 to 12 LSB | gm about I^0.7, 1.33 times, log term ln 49 / ln 33 = 1.12, time 0.84 |
+| Settling 63 to 0, ff_hot | 1.06 x 0.88 x 0.84 = 0.79 us |
+| Decision into 1, ff_hot | 0.25 us of comparator plus 0.74 x 0.73 us, about 0.8 us |
+| Ratio sigma | unchanged at full scale; the larger current at code 0 lowers the slope's share to 0.72, span sigma about 0.48 % |
+| Mirror margin at code 63, ss_cold | VDSAT up by sqrt(9.4 / 8.9 x 9 / 7) = 1.17, margin 0.162 - 0.035 = 0.13 V |
+| Residual | 1.5 times attempt 1, about 4.8 mV at ss_cold with a sigma of 1.25 mV |
+| Supply current at tt | 53.8 + 3.0 = 56.8 uA |
