@@ -28,8 +28,8 @@ xs4b n5  VG n4  VSS lt_ladder_unit
 xs5a n6  VG n5  VSS lt_ladder_unit
 xs5b n6  VG n5  VSS lt_ladder_unit
 
-* keep-alive leg, 12 LSB into IO1
-* It holds the mirror gate line on about 1.5 uA at every code, so a change into
+* keep-alive leg, 16 LSB into IO1
+* It holds the mirror gate line on about 2 uA at every code, so a change into
 * code 0 settles within 1 us. lt_mirror cancels its copy at the output.
 xk   IO1 VG VSS VSS lt_ladder_keep
 
@@ -104,16 +104,16 @@ xu8 u7 G S  B sky130_fd_pr__nfet_01v8 w=48 l=1.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
 * ------------------------------------------------------------------------------
 * Keep-alive device
 * ------------------------------------------------------------------------------
-* A ladder unit stack at 3/8 of the width, 3/8 of a unit copy's current.
+* A ladder unit stack at half the width, half a unit copy's current.
 * lt_mirror_sink must keep the same stack.
 
 .subckt lt_ladder_keep D G S B
-xk1 D  G k1 B sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.6 ps=36.6
-xk2 k1 G k2 B sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.6 ps=36.6
-xk3 k2 G k3 B sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.6 ps=36.6
-xk4 k3 G k4 B sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.6 ps=36.6
-xk5 k4 G k5 B sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.6 ps=36.6
-xk6 k5 G k6 B sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.6 ps=36.6
-xk7 k6 G k7 B sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.6 ps=36.6
-xk8 k7 G S  B sky130_fd_pr__nfet_01v8 w=18 l=1.5 ad=5.22 as=5.22 pd=36.6 ps=36.6
+xk1 D  G k1 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xk2 k1 G k2 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xk3 k2 G k3 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xk4 k3 G k4 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xk5 k4 G k5 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xk6 k5 G k6 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xk7 k6 G k7 B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xk8 k7 G S  B sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
 .ends lt_ladder_keep

@@ -116,3 +116,52 @@ proportional to sqrt(W) at a fixed L. Hand estimate before the run:
 | Mirror margin at code 63, ss_cold | VDSAT up by sqrt(9.4 / 8.9 x 9 / 7) = 1.17, margin 0.162 - 0.035 = 0.13 V |
 | Residual | 1.5 times attempt 1, about 4.8 mV at ss_cold with a sigma of 1.25 mV |
 | Supply current at tt | 53.8 + 3.0 = 56.8 uA |
+
+The runs below are on the extracted core (settle) and on the schematic
+(ladder), samples 0 unless a seed count is given. The settle bench now holds
+the falling decisions into 3, 6 and 12 as well.
+
+| Figure | Run | tt | ss_cold | ff_hot | ff_rc_high |
+|---|---|---|---|---|---|
+| Settling, worst change (63 to 0) | settle | 0.73 us | | 0.84 us | 1.005 us |
+| Decision, worst (into 1 from 2, 1 mV) | settle | 0.78 us | | 0.83 us | 1.03 us |
+| Decision, falling (into 12 from 8, 1 mV) | settle | 0.57 us | | | 0.76 us |
+| Mirror devices' margin at code 63 | ladder | | 0.133 V | | |
+| Residual VTH at code 0 | ladder | | 4.91 mV | | |
+| Span sigma, 40 seeds | ladder | | 0.484 % | | |
+| Residual at code 0, 40 seeds | ladder | | 1.66 to 6.56 mV, sigma 1.14 mV | | |
+
+The margin, the residual and the span sigma came out as estimated, and the
+settling at ff_hot within 0.05 us of it. The crossing ff_rc_high misses both
+rows by 0.5 % and 3 %. Its high resistors lower IREF, and with it I_k, by
+about 10 %, and its high capacitance loads the gate line and IO1 more, so
+every time grows by 1.2 over ff_hot.
+
+At ff_lv_hot the same run gave 0.84 us for both rows.
+
+### 3.3 Attempt 3: 6/10 mirror, 16 LSB keep-alive, sink 0.94
+
+The hand estimate was written before the run. From attempt 1 to 2 the
+settling shrank by 0.79 against 0.74 estimated, because part of each time
+does not depend on the gate line. The VTH node (62.5 kOhm on about 0.6 pF
+with the filter capacitor) takes about 0.1 us of the decision into code 1,
+and the comparator about 0.25 us at 1 mV. The rest, about 0.7 us at
+ff_rc_high, is the gate line and IO1 settling onto I_k, and only that part
+is scaled below, with 0.8 of the formula's gain as in attempt 2.
+
+| Change | Effect |
+|---|---|
+| W 7 to 6 at L 10 | gate area 0.86, gm(I_k) 0.93, gate-line time 0.93 |
+| I_k 12 to 16 LSB | gm 1.22 times, log term ln 65 / ln 49 = 1.07, time 0.88 |
+| Both, derated | 0.82 on the formula, about 0.86 on the gate-line part |
+| Decision into 1, ff_rc_high | 0.35 + 0.68 x 0.86 = 0.94 us |
+| Settling 63 to 0, ff_rc_high | 0.28 + 0.72 x 0.86 = 0.90 us |
+| Settling and decision at tt, ff_hot, ff_lv_hot | about 0.7 to 0.75 us |
+| Span sigma, 40 seeds | full-scale part unchanged in strong inversion, about 0.48 % |
+| Mirror margin at code 63, ss_cold | VDSAT up by sqrt(1.053 x 7 / 6) = 1.11, 0.229 to 0.254 V, margin about 0.105 V |
+| Residual at code 0, ss_cold | 16 / 12 of attempt 2, 6.5 mV with a sigma of 1.5 mV |
+| Supply current at tt | 57.8 uA against 60 uA |
+
+The larger residual moves every trip point up by about 0.8 LSB at ss_cold,
+which the function rows (either trip point within 2 LSB of the ideal) must
+absorb with half the hysteresis.
