@@ -2,16 +2,24 @@
 
 ## 1. Design
 
-The mirror devices get four times the gate area at the same W/L (four 9/10
-lvt fingers a side in place of 4.5/5), so the ratio sigma halves. The
-keep-alive leg of lt_ladder is raised from 0.2 LSB to 8 LSB (about 1 uA into
-IO1), which keeps the gate line fast at every code. Its copy at the output is
-cancelled by a sink at the output cascode's source (a2), a quarter-width copy
-of the ladder unit stack at VG, drawn beside the keep-alive leg. The sink is
-made 6 % narrower than the keep-alive leg on purpose. A sink larger than the
-keep-alive's copy would pull a2 down and collapse the output cascode at code
-0, so a residual of about 0.5 LSB is left at every code. That residual is an
-offset and does not enter the endpoint-fit gain.
+The mirror devices are four lvt 6/10 fingers a side in place of 4.5/5. In
+strong inversion the ratio sigma at a fixed current goes as 1/L, while the
+gate line's settling goes as sqrt(W) at a fixed L, so L is doubled and W/L
+is kept low. The keep-alive leg of lt_ladder is raised from 0.2 LSB to
+16 LSB (about 2 uA into IO1 at tt), a ladder unit stack at half the width,
+which keeps the gate line fast at every code. Its copy at the output is
+cancelled by a sink at the output cascode's source (a2), the same stack at
+0.94 of its width, drawn beside the keep-alive leg in the steering row.
+
+The sink is made 6 % narrower than the keep-alive leg on purpose. A sink
+larger than the keep-alive's copy would pull a2 down and collapse the output
+cascode at code 0, so a residual of about 0.8 LSB is left at every code.
+That residual is an offset. It does not enter the endpoint-fit gain, but it
+moves both trip points up and takes part of the function rows' 2 LSB.
+
+The design was reached in three attempts (section 3). The first two used
+9/10 with 8 LSB and 7/10 with 12 LSB, and the hand estimate of section 2
+belongs to the first.
 
 The degeneration means was not taken, because lt_core's layout script draws
 MOS devices only and kit resistors in the mirror would need a new device
