@@ -173,3 +173,52 @@ is scaled below, with 0.8 of the formula's gain as in attempt 2.
 The larger residual moves every trip point up by about 0.8 LSB at ss_cold,
 which the function rows (either trip point within 2 LSB of the ideal) must
 absorb with half the hysteresis.
+
+The runs below are on the extracted core (settle, dnl) and on the schematic
+(ladder, trip, loops), samples 0 unless a seed count is given.
+
+| Figure | Run | tt | ss_cold | ff_hot | ff_lv_hot | ff_rc_high |
+|---|---|---|---|---|---|---|
+| Settling, worst change | settle | 0.64 us | 0.56 us | 0.72 us | 0.72 us | 0.87 us |
+| Decision, worst | settle | 0.72 us | 0.68 us | 0.76 us | 0.75 us | 0.93 us |
+| Gain error | dnl | 0.147 % | 0.004 % | 0.193 % | FLH_GAIN | 0.179 % |
+| Mirror devices' margin at code 63 | ladder | | 0.107 V | 0.102 V | | |
+| Residual VTH at code 0 | ladder | | 6.12 mV | 6.92 mV | | |
+| Rail split, codes 0 to 63 | ladder | | 0.130 V | 0.177 V | | |
+| Span sigma, 40 seeds | ladder | | 0.455 % | | | |
+| Residual at code 0, 40 seeds | ladder | | 2.19 to 8.09 mV, sigma 1.37 mV | | | |
+| Worst trip point from code x 7.8125 mV | trip | | | 1.63 LSB | | 1.61 LSB |
+| Supply current | supply | 57.8 uA | | | | |
+
+The worst decision is the change into code 1 from 2 with SENSE 1 mV from
+the trip point, and the worst settling the change from 63 into 0, at every
+corner. The falling decisions into 3, 6 and 12 took at most 0.76 us at
+ff_rc_high. The crossing's figures came out within 0.03 us of the
+estimate, the margin and the residual within 0.01 V and 0.4 mV, and tt ran
+0.06 us faster than estimated. The trip bench at ff_hot gave 1.43 LSB in attempt 2 and 1.63 LSB
+here, so the larger residual took 0.2 LSB of the function rows' margin.
+
+The loops bench at tt gave the phase margins below. The cancel sink is
+driven from VG and adds no loop, and the keep-alive leg sits inside the
+mirror-input loop, so the two loops of the bench are still every loop of the
+core.
+
+| Loop | Code 1 | Code 63 |
+|---|---|---|
+| Replica bias | 92.2 deg | 92.2 deg |
+| Mirror input | 83.1 deg | 80.3 deg |
+
+The 40-seed dnl run at ss_cold was started but stopped, because each seed
+took about 3 minutes on this machine, so the run would have taken about
+two hours. The gain_sigma row therefore rests on the ladder span
+alone, which is not the row's figure, and stays open.
+
+## 4. Benches on cases that must fail
+
+Each bench changed here was run once on a copy of the project with a
+deliberate test bug from tests/faults.
+
+| Bench | Test bug | Corner | Result |
+|---|---|---|---|
+| ladder (code 0 added) | ladder_keepalive_minimum.patch, keep-alive stack at minimum width | ff_hot | rail_split 0.209 V against 0.2 V, missed |
+| settle (falling decisions added) | settle_gate_line_load.patch, 3 pF on X1 | tt | FAULT_SETTLE |
