@@ -105,7 +105,7 @@ Row                         Limit         ff_lv_hot    ff_rc_high
 ==========================  ============  ===========  ===========
 code_change_settling (us)   <= 1          0.72         0.87
 search_step_decision (us)   <= 1          0.75         0.93
-gain_error (%)              -0.3 to 0.3   FLH_GAIN     0.179
+gain_error (%)              -0.3 to 0.3   0.061        0.179
 startup (us)                <= 20                      (20.5)
 function (LSB)              <= 2                       1.61
 ==========================  ============  ===========  ===========

@@ -181,7 +181,7 @@ The runs below are on the extracted core (settle, dnl) and on the schematic
 |---|---|---|---|---|---|---|
 | Settling, worst change | settle | 0.64 us | 0.56 us | 0.72 us | 0.72 us | 0.87 us |
 | Decision, worst | settle | 0.72 us | 0.68 us | 0.76 us | 0.75 us | 0.93 us |
-| Gain error | dnl | 0.147 % | 0.004 % | 0.193 % | FLH_GAIN | 0.179 % |
+| Gain error | dnl | 0.147 % | 0.004 % | 0.193 % | 0.061 % | 0.179 % |
 | Mirror devices' margin at code 63 | ladder | | 0.107 V | 0.102 V | | |
 | Residual VTH at code 0 | ladder | | 6.12 mV | 6.92 mV | | |
 | Rail split, codes 0 to 63 | ladder | | 0.130 V | 0.177 V | | |
@@ -221,4 +221,21 @@ deliberate test bug from tests/faults.
 | Bench | Test bug | Corner | Result |
 |---|---|---|---|
 | ladder (code 0 added) | ladder_keepalive_minimum.patch, keep-alive stack at minimum width | ff_hot | rail_split 0.209 V against 0.2 V, missed |
-| settle (falling decisions added) | settle_gate_line_load.patch, 3 pF on X1 | tt | FAULT_SETTLE |
+| settle (falling decisions added) | settle_gate_line_load.patch, 3 pF on X1 | tt | code_change_settling 1.34 us and search_step_decision 1.25 us against 1 us, both missed |
+
+With the 3 pF load the falling decision into 12 from 8 grew from 0.57 to
+0.97 us at tt, so the new window moves with the gate line as intended,
+although the rows were missed on the older cases first. The settle copy
+carried the same extracted core as the tt run of attempt 3 (its trip points
+agree with that run to the printed 1 uV).
+
+## 5. Status
+
+code_change_settling and search_step_decision are met with lt_core extracted
+at tt, ss_cold and ff_hot and at the crossings ff_lv_hot and ff_rc_high, and
+gain_error is met at every corner run (tt, ss_cold, ff_hot, ff_lv_hot,
+ff_rc_high). Both settling rows and crossing_settling were taken out of
+signoff/pending. gain_sigma stays open until the 40-seed dnl run at ss_cold
+is made. crossing_startup stays open at 20.51 us, which the mirror does not
+set. The figures will move when lt_cascode's rail amplifier lands, so the
+settle bench must be run again at ff_rc_high after that merge.
