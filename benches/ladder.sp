@@ -38,7 +38,7 @@ xd5 e5 d5 vdd bench_drive
 xbias vdd 0 iref iref vcn vbp vtail           lt_bias
 xlad  vdd 0 iref d0 d1 d2 d3 d4 d5 io1 io2    lt_ladder
 xcas  0 vcn io1 io2 x1 x2                     lt_cascode
-xmir  vdd 0 iref vbp x1 x1 x2 vth            lt_mirror
+xmir  vdd 0 iref vbp x1 x1 x2 vth             lt_mirror
 xrth  vth 0                                   lt_rth
 
 * comparator input load on the threshold node
