@@ -210,7 +210,8 @@ core.
 
 The 40-seed dnl run at ss_cold was started but stopped, because each seed
 took about 3 minutes on this machine, so the run would have taken about
-two hours. The gain_sigma row therefore rests on the ladder span
+two hours. Its nominal run had finished and gives the gain error at ss_cold
+in the table above. The gain_sigma row therefore rests on the ladder span
 alone, which is not the row's figure, and stays open.
 
 ## 4. Benches on cases that must fail
