@@ -63,8 +63,8 @@ Row                         Limit      ss_hv_cold   ff_lv_hot   ff_rc_high  ss_r
 leg_saturation (V)          >= 0.1     0.177        0.232       0.193       0.206
 rail_split (V)              <= 0.2     0.121        0.166       0.162       0.125
 stability (deg)             >= 60      79.2         80.4        80.3        79.4
-code_change_settling (us)   <= 1       0.76         0.72        0.87        0.61
-search_step_decision (us)   <= 1       0.86         0.75        0.93        0.67
+code_change_settling (us)   <= 1       0.56         0.72        0.87        0.61
+search_step_decision (us)   <= 1       0.69         0.75        0.93        0.67
 hysteresis (mV)             4 to 20    10.7         8.30        9.90        9.53
 hysteresis_off (mV)         <= 1       0.31         0.28        0.46        0.25
 pair_headroom (V)           >= 0.1     0.629        0.195       0.254       0.572
@@ -76,10 +76,10 @@ supply_sweep_peak (uA)      <= 70      48.0         59.2        46.5        62.3
 injector_off (nA)           <= 1       9.5e-22      5.5e-11     1.2e-10     3.9e-22
 ==========================  =========  ===========  ==========  ==========  ==========
 
-The settling rows at ff_lv_hot and ff_rc_high and the start-up at
-ff_rc_high come from single runs after the mirror change of section 3, and
-every other figure from the ``make crossings`` run before it. The settling
-rows at ss_hv_cold and ss_rc_low were not run again. The cancel residual of
+The settling rows at ss_hv_cold, ff_lv_hot and ff_rc_high and the start-up
+at ff_rc_high come from single runs after the mirror change of section 3,
+and every other figure from the ``make crossings`` run before it. The
+settling rows at ss_rc_low were not run again. The cancel residual of
 the new mirror moves every trip point up by about 0.6 LSB more than before,
 so the function row was run again at ff_rc_high only (section 3).
 
@@ -98,22 +98,24 @@ The fast crossings missed both settling rows with the 4.5/5 mirror and its
 ff_lv_hot). The mirror now has 6/10 devices and a 16 LSB keep-alive whose
 copy is cancelled at the output (note "Mirror gate line with a cancelled
 keep-alive"). The rows below were run at the two fast crossings with that
-circuit, lt_core extracted, samples 0.
+circuit, lt_core extracted, samples 0, and the settle bench at ss_hv_cold
+as well.
 
-==========================  ============  ===========  ===========
-Row                         Limit         ff_lv_hot    ff_rc_high
-==========================  ============  ===========  ===========
-code_change_settling (us)   <= 1          0.72         0.87
-search_step_decision (us)   <= 1          0.75         0.93
-gain_error (%)              -0.3 to 0.3   0.061        0.179
-startup (us)                <= 20                      (20.5)
-function (LSB)              <= 2                       1.61
-==========================  ============  ===========  ===========
+==========================  ============  ===========  ===========  ===========
+Row                         Limit         ss_hv_cold   ff_lv_hot    ff_rc_high
+==========================  ============  ===========  ===========  ===========
+code_change_settling (us)   <= 1          0.56         0.72         0.87
+search_step_decision (us)   <= 1          0.69         0.75         0.93
+gain_error (%)              -0.3 to 0.3                0.061        0.179
+startup (us)                <= 20                                   (20.5)
+function (LSB)              <= 2                                    1.61
+==========================  ============  ===========  ===========  ===========
 
 The commands were:
 
 .. code-block:: sh
 
+   signoff sim crossings/crossings.toml settle --corner ss_hv_cold --samples 0 -j 1
    signoff sim crossings/crossings.toml settle --corner ff_lv_hot --samples 0 -j 1
    signoff sim crossings/crossings.toml settle --corner ff_rc_high --samples 0 -j 1
    signoff sim crossings/crossings.toml dnl --corner ff_lv_hot --samples 0 -j 1
