@@ -192,6 +192,124 @@ says otherwise.
        seeds at ss_cold after three recorded attempts (note "Gain sigma
        against code-change settling"), in signoff/pending.
 
+The third review read the netlists and waveforms of the whole circuit with
+lt_core drawn (R15 to R20), and a reading of the plan's section on modes,
+qualification and drawing added R21 to R25. Their outcomes are from single
+bench runs of ``signoff sim signoff/laddertrip.toml`` with lt_core extracted
+and the other cells on the schematic, unless a row says otherwise, and from
+the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 24 16 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Outcome
+   * - R15
+     - TRIP goes high on a slow supply ramp. At tt, code 32, SENSE 20 mV
+       below the threshold and a 200 us ramp with the reference following
+       VDD, READY rose at 142 us (VDD 1.28 V) and TRIP was high from 142 to
+       176 us.
+     - False trip
+     - Not built. A supply detector fed from IREF cannot qualify a
+       reference that rises with VDD, and a MOS threshold spreads by more
+       than the window (note "Supply detector and slow supply ramps"). The
+       plan is a reference-good input and a detector for dips.
+     - powerup bench with 10 us and 200 us ramps and a dip to 1.0 V (rows
+       powerup_hold, startup, dip_rearm), ``make powerup_slow`` for 2 ms
+     - Missed, in signoff/pending. TRIP reaches 1.59 V (tt), 1.42 V
+       (ss_cold) and 1.74 V (ff_hot) on the 200 us ramp and 1.58, 1.42 and
+       1.73 V on the 2 ms ramp (schematic).
+   * - R16
+     - The fix held in view for the settling and gain-sigma rows gives about
+       2.2 us by hand.
+     - Blocks three project rows
+     - R16_FIX
+     - settle bench at every corner and at the ff crossings, dnl bench over
+       40 seeds at ss_cold
+     - R16_OUT
+   * - R17
+     - The model's block sigmas understate the transistors' gain spread.
+     - Optimistic stretch figure
+     - Not built in this part.
+     - yield bench
+     - Not run. The yield stretch row stays in signoff/pending.
+   * - R18
+     - A code change trips the part falsely: 62 to 61 pulled VTH 28 mV below
+       its final value, and the hysteresis held TRIP high.
+     - False trip
+     - The dump rail is held at IO1 by an amplifier with a PMOS follower on
+       the dump rail cascode's gate, so the make-before-break overlap joins
+       two nodes at one potential (note "False trip on a code change").
+     - glitch bench, twelve changes with bits flipping both ways, TRIP low
+       before a falling and high before a rising change (rows
+       code_change_trip, code_change_trip_mismatch)
+     - Met at tt, ss_cold and ff_hot for all twelve changes; largest
+       excursion 2.98 mV (32 to 31, ss_cold), 28.7 mV before. Over eight
+       seeds at tt, 62 to 61 trips falsely on two, in signoff/pending.
+   * - R19
+     - The search bench gave no figure at SENSE 4 mV, and only falling
+       decisions were timed.
+     - Half the decision timing unmeasured
+     - The own code is taken at held codes, -1 when none trips. The settle
+       bench times falling and rising decisions.
+     - search bench (rows search, search_low), settle bench (row
+       search_step_decision)
+     - search_low met at the three corners (result 0, own code -1). R19_OUT
+   * - R20
+     - Centroid and gradient faults of the drawn core; rail rows without
+       code 0; comparator benches without the mirror's output on INN.
+     - Margin under gradients; rows that leave out a code
+     - Rail rows at code 0 too. The delay bench runs the whole circuit with
+       lt_core extracted, and the comp bench adds the 22.5 fF that the
+       extraction gives at VTH (note "Comparator benches without the
+       mirror's output"). The centroid and replica moves are not built.
+     - ladder bench (rows rail_split, leg_saturation), comp and delay
+       benches
+     - R20_OUT Delay at ff_hot, vth 0.49 V, 118.6 / 114.9 ns rise / fall.
+       No gradient run exists.
+   * - R21
+     - Standby that sinks IREF turns on the start-up injector.
+     - Fails the standby row
+     - Not built. Standby is not part of the block yet.
+     - none
+     - Not run.
+   * - R22
+     - The first glitch rule fails a good circuit inside the hysteresis band.
+     - Check cannot separate glitch from hysteresis
+     - The expected state comes from the part's own trip points at the
+       held code, with TRIP low before falling and high before rising
+       changes.
+     - glitch bench
+     - Met, as R18.
+   * - R23
+     - A gate-line driver does not close stability, ratio and settling
+       together.
+     - The plan's option would fail two rows
+     - No driver on the gate line. The loops bench shows every loop,
+       including the dump rail amplifier's, at codes 1 and 63.
+     - loops bench
+     - R23_OUT
+   * - R24
+     - A search returns a wrong code marked valid while READY is low.
+     - Wrong valid code in production
+     - READY enters lt_ctrl through two flops. start is refused and done
+       held low until READY is high, and READY falling aborts a search.
+     - ctrl_tb, search bench with a start while READY is low (row
+       search_refused)
+     - Met. ctrl_tb 0 failures (119 with READY ignored on a copy), no
+       search before READY at three SENSE levels.
+   * - R25
+     - A gradient run on a mirrored placement cannot catch a misplacement.
+     - The planned check cannot fail
+     - Not built. No gradient bench exists yet.
+     - none
+     - Not run.
+
 2. Division error of the kit's models
 -------------------------------------
 
