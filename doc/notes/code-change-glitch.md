@@ -147,3 +147,24 @@ A driver that both cancels the kick and keeps the leg drain at the rails
 needs the opposite edges matched to well under 1 ns at a crossing above
 1.2 V; attempt 5 aimed at that and missed, so the kick and the drain charge
 are not yet predicted well enough by hand to size it.
+
+### 4.6 With the 16 LSB keep-alive of the mirror
+
+The mirror's gate line was then made fast and matched with a cancelled
+keep-alive of 16 LSB (note "Mirror gate line with a cancelled keep-alive"),
+so IO1 carries at least 2 uA at every code and its cascode holds the rail
+with about ten times the conductance it had at the low codes. The same
+glitch runs on the merged circuit (lt_core extracted, drivers as drawn
+before) gave the excursions below, and TRIP kept its state in every case.
+
+| Run | Largest excursion | False trips |
+|---|---|---|
+| tt, twelve changes | 1.14 mV (62 to 61) | 0 of 12 |
+| ss_cold, twelve changes | 1.25 mV (62 to 61) | 0 of 12 |
+| ff_hot, twelve changes | 1.07 mV (62 to 61) | 0 of 12 |
+| tt, 62 to 61, eight seeds | 0.76 to 1.64 mV | 0 of 8 |
+
+The row code_change_trip_mismatch is therefore met and left signoff/pending.
+The leg drain and gate wiring of section 4.4 still sets most of what is
+left, so a later change of the ladder's routing should be run on this
+bench with seeds.
