@@ -115,7 +115,7 @@ Model yield, 10,000 parts at ss_cold (%)                       99.41            
 =================================================  ==========  ===================  =============  ===================
 
 The trip points sit about half the hysteresis above and below the threshold.
-A keep-alive leg adds about 0.2 LSB to every threshold. The noise figures
+The cancelled keep-alive leg adds about 0.8 LSB to every threshold. The noise figures
 are estimates from ``.noise`` at the operating point (ngspice's devices are
 silent in transient), integrated over 1 Hz to 10 MHz. The threshold's
 bandwidth is set by the 0.5 pF across R_th, and the comparator's by its
@@ -147,13 +147,22 @@ less than 1 mV at each process and supply corner, from 9.2 mV at ff 1.98 V to
 --------------
 
 In normal mode lt_ctrl passes code_in to the ladder and TRIP follows SENSE
-continuously. After a code change TRIP may be wrong until the threshold has
-settled. The curves run of the settling deck at tt (lt_core extracted) shows
-VTH within 0.25 LSB of final 0.09 us after the change from 31 to 32, 0.33 us
-after 0 to 63 and 0.76 us after 0 to 1. The change from 63 to 0 settles on
-the keep-alive current alone and takes 1.14 us at tt and 1.31 us at ff_hot
-(CI, settle), against the project's 1 us. A system should blank TRIP for
-1.5 us after a code change until that row is closed.
+continuously. A code change never trips the part falsely: the dump rail is
+held at the heavy rail's potential, so the switches' make-before-break
+overlap moves no current out of the threshold. With hysteresis enabled and
+SENSE 1 mV inside the new code's trip point, TRIP kept its state over twelve
+changes with bits flipping both ways, near the bottom, middle and top of the
+range, at tt, ss_cold and ff_hot, and over eight mismatch seeds on 62 to 61
+at tt (``signoff sim`` glitch bench, lt_core extracted). The threshold's
+excursion beyond its final value was at most 1.25 mV. No blanking of TRIP
+after a code change is needed.
+
+The threshold settles within 0.25 LSB of final in at most 0.65 us after any
+of the settle bench's changes at ff_hot, the slowest of the three corners,
+and in 0.87 us at the ff_rc_high crossing (settle bench, lt_core extracted;
+doc/crossings.rst). The plot below is the curves run of the settling deck at
+tt, made before the mirror and rail amplifier changes, so it shows the older
+and slower settling into code 0 (1.14 us).
 
 .. image:: settling.png
    :width: 80%
@@ -225,9 +234,10 @@ The search result is the largest code whose threshold lies below SENSE,
 which can be one code above the rising trip code of normal mode, since the
 rising trip point carries half the hysteresis.
 
-TRIP's decision after a search step, with SENSE 1 mV from the trip point,
-takes up to 0.85 us at ss_cold, 1.07 us at tt and 1.14 us at ff_hot (CI,
-settle) against the 1 us clock period.
+TRIP's decision after a search step, with SENSE 1 mV from the trip point and
+the step either raising or lowering the threshold, takes at most 0.72 us at
+ff_hot (settle bench, lt_core extracted) and 0.93 us at the ff_rc_high
+crossing, against the 1 us clock period.
 
 8. Start-up
 -----------
@@ -235,22 +245,30 @@ settle) against the 1 us clock period.
 TRIP is held low after power-up until lt_start has seen the bias form and
 its timer has run, and it stays low with no reference. With VDD on a 10 us
 ramp and the reference rising with it, the threshold is within 0.5 LSB of
-final and TRIP is right 14.7 us after VDD passes 90 % (CI, powerup, worst at
-tt). TRIP stays below 0.060 V where it must stay low.
+final and TRIP is right 14.7 us after VDD passes 90 % (powerup bench, worst
+at tt), and TRIP stays below 0.060 V where it must stay low.
+
+On slower ramps this does not hold. READY does not look at VDD or at the
+reference, so on a 200 us or 2 ms ramp it rises while the reference is still
+forming, and TRIP can go high with SENSE 20 mV below the final threshold
+(1.42 to 1.74 V on TRIP over the three corners, powerup bench and ``make
+powerup_slow``, schematic). A dip of VDD does not re-arm the hold either. A
+system must keep TRIP's consumer disabled until its own reference is valid,
+or use test mode only after a qualified start, until the supply
+qualification is built (note "Supply detector and slow supply ramps").
 
 9. Known risks
 --------------
 
-The threshold settles slowly after a change into code 0, because only the
-keep-alive current then drives the mirror's gate line. At ff_hot this takes
-1.31 us, and a search step into a low code can be decided late.
+READY is not qualified by the supply or the reference, so a slow supply ramp
+or a supply dip can give a false TRIP (section 8).
 
-The mirror's ratio mismatch sets a gain sigma of 1.15 % at ss_cold, twice
-the project's target. Parts far out on that spread miss the 2 LSB window at
-the top codes, which is why the model yield is close to its stretch limit.
+The keep-alive leg of the mirror is cancelled to about 0.8 LSB, which stays
+in every threshold as an offset and takes about 0.2 LSB of the whole-circuit
+trip error's margin at ff_hot.
 
 At the fast corner with high resistors and low capacitors (ff_rc_high),
-start-up takes 20.4 us against 20 us (doc/crossings.rst).
+start-up takes 20.5 us against 20 us (doc/crossings.rst).
 
 The replica stays in lt_bias outside the drawn core, and the single-unit
 legs are not drawn common-centroid, so a gradient across the core is not

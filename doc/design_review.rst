@@ -228,10 +228,15 @@ the CI run that the README names.
      - The fix held in view for the settling and gain-sigma rows gives about
        2.2 us by hand.
      - Blocks three project rows
-     - R16_FIX
+     - Mirror of four lvt 6/10 fingers a side, and a keep-alive leg of
+       16 LSB whose copy at the mirror output is cancelled by a sink at 0.94
+       of its width, leaving about 0.8 LSB (note "Mirror gate line with a
+       cancelled keep-alive").
      - settle bench at every corner and at the ff crossings, dnl bench over
        40 seeds at ss_cold
-     - R16_OUT
+     - code_change_settling and search_step_decision met: at most 0.65 and
+       0.72 us at ff_hot with the rail amplifier merged, 0.87 and 0.93 us at
+       ff_rc_high before it. gain_sigma: R16_SIGMA
    * - R17
      - The model's block sigmas understate the transistors' gain spread.
      - Optimistic stretch figure
@@ -259,7 +264,8 @@ the CI run that the README names.
        bench times falling and rising decisions.
      - search bench (rows search, search_low), settle bench (row
        search_step_decision)
-     - search_low met at the three corners (result 0, own code -1). R19_OUT
+     - search_low met at the three corners (result 0, own code -1). Falling decisions into 3, 6 and 12 took at most 0.76 us
+       (ff_rc_high), within the row.
    * - R20
      - Centroid and gradient faults of the drawn core; rail rows without
        code 0; comparator benches without the mirror's output on INN.
@@ -270,7 +276,8 @@ the CI run that the README names.
        mirror's output"). The centroid and replica moves are not built.
      - ladder bench (rows rail_split, leg_saturation), comp and delay
        benches
-     - R20_OUT Delay at ff_hot, vth 0.49 V, 118.6 / 114.9 ns rise / fall.
+     - Rail split at code 0 0.177 V (ff_hot, schematic ladder bench) and
+       leg margin within their rows. Delay at ff_hot, vth 0.49 V, 118.6 / 114.9 ns rise / fall.
        No gradient run exists.
    * - R21
      - Standby that sinks IREF turns on the start-up injector.
@@ -293,7 +300,9 @@ the CI run that the README names.
      - No driver on the gate line. The loops bench shows every loop,
        including the dump rail amplifier's, at codes 1 and 63.
      - loops bench
-     - R23_OUT
+     - Met at tt with lt_core extracted: least phase margin at codes 1 and 63
+       of 92.1 deg (replica bias), 80.2 deg (mirror input) and 75.2 deg
+       (dump rail).
    * - R24
      - A search returns a wrong code marked valid while READY is low.
      - Wrong valid code in production
@@ -337,8 +346,9 @@ model (note "Core layout"), so every unit is one 48 um stack.
 The changes below were made to the architecture after the first review. The first
 two open the two bias loops to a bench and leave the circuit's function as it
 was. The first three were part of the second review. The last three come
-from its fixes and have not been through a review of their own. They are
-listed below with their reason.
+from its fixes and have not been through a review of their own, and the
+last three come from the third review's fixes (R16, R18, R24), which no
+review has read yet. They are listed below with their reason.
 
 .. list-table::
    :header-rows: 1
@@ -375,6 +385,22 @@ listed below with their reason.
    * - The mirror cascodes sit in their own n-wells, tied to their sources.
      - R14: headroom of the mirror devices at code 63.
      - dnl bench, ladder bench
+   * - lt_cascode holds the dump rail at IO1 with an amplifier (lvt PMOS pair
+       3/20 in wells at VDD, NMOS mirror load, compensation on its output)
+       and a PMOS follower onto the dump rail cascode's gate. It gains the
+       ports VDD, VBP, RA and RG, and the level above ties RA to RG.
+     - R18: the make-before-break overlap shorted two rails up to 0.2 V
+       apart. The dump rail amplifier's loop can be broken in a bench.
+     - glitch bench, loops bench, every whole-circuit bench
+   * - lt_mirror has four lvt 6/10 fingers a side and a cancel sink at the
+       output cascode's source, with the ports VSS and VG. The keep-alive leg
+       of lt_ladder is 16 LSB.
+     - R16: settling and gain sigma together.
+     - settle, ladder and dnl benches
+   * - READY is the last port of the top level and enters lt_ctrl through
+       two flops.
+     - R24: no search on a held TRIP.
+     - ctrl_tb, search bench
 
 4. Drawn core
 -------------
@@ -403,6 +429,8 @@ Mirror                    Input, output and dummy-input sides as ABCCBA by finge
                           dummies at both ends.
 Mirror cascodes           Split in halves as ABCCBA, each half in its own n-well
                           strapped to its source.
+Rail amplifier            Load and pair rows, each pair split in halves as ABBA
+                          between dummies; the follower in its own n-well.
 ========================  ========================================================
 
 The single-unit legs cannot be common-centroid without splitting a unit,
