@@ -236,7 +236,9 @@ the CI run that the README names.
        40 seeds at ss_cold
      - code_change_settling and search_step_decision met: at most 0.65 and
        0.72 us at ff_hot with the rail amplifier merged, 0.87 and 0.93 us at
-       ff_rc_high before it. gain_sigma: R16_SIGMA
+       ff_rc_high before it. gain_sigma 0.46 % over the first
+       26 of 40 seeds at ss_cold (dnl bench, lt_core extracted); the CI run
+       that the README names gives the 40-seed figure.
    * - R17
      - The model's block sigmas understate the transistors' gain spread.
      - Optimistic stretch figure

@@ -120,6 +120,7 @@ The make targets of the project are listed below.
 | `make crossings` | runs the corner crossings of doc/crossings.rst, outside CI |
 | `make unit_sweep`, `make unit_mismatch` | the ladder unit sweeps of the note "Ladder unit sweep", outside CI |
 | `make curves` | the delay, hysteresis and settling curves of the datasheet, outside CI |
+| `make powerup_slow` | the power-up cases at code 32 on a 2 ms supply ramp at tt, ss_cold and ff_hot, outside CI |
 | `make yield_corners` | the model yield and the linearity of 10,000 model parts at three corners, recorded in doc/yield_corners.rst, outside CI |
 
 `.ci/run` installs what these need and calls `make build` and `make test`.
