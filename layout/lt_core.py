@@ -292,16 +292,32 @@ class Layout:
         path.write_text("\n".join(lines) + "\n")
 
 
+def switching(net):
+    return re.fullmatch(r"D\d|xlad\.[gh]\d|xlad\.xd\d\.C", net) is not None
+
+
+def net_rank(net):
+    """Analog nets first, then the rails, then the switch drive nets."""
+    if switching(net):
+        return 2, net
+    if net in ("VDD", "VSS"):
+        return 1, net
+    return 0, net
+
+
 def track_order(pins):
-    """Nets of a channel, each gate net above every source or drain net of its device."""
+    """Nets of a channel, each gate net above every source or drain net of its
+    device. In a channel with switch drive nets these lie above a rail track,
+    away from the legs."""
     nets = sorted({net for _, _, net, _ in pins})
+    rank = net_rank if any(switching(net) for net in nets) else None
     below = {net: set() for net in nets}
     for device, kind, net, _ in pins:
         if kind == "g":
             below[net] |= {other for d, k, other, _ in pins if d == device and k != "g" and other != net}
     order = []
     while below:
-        ready = sorted(net for net, under in below.items() if not under - set(order))
+        ready = sorted((net for net, under in below.items() if not under - set(order)), key=rank)
         if not ready:
             sys.exit("lt_core.py: gate and drain nets of one channel form a loop")
         order.append(ready[0])
@@ -392,6 +408,11 @@ def build(folder):
 
         # channel above the row
         order = track_order(pins)
+        drive = [i for i, net in enumerate(order) if switching(net)]
+        if drive and drive[0] > 0 and order[drive[0] - 1] not in ("VDD", "VSS"):
+            # a pinless shield track of the rail that the row lacks
+            shield = "VDD" if "VDD" not in order else "VSS"
+            order.insert(drive[0], shield)
         base = top + ROW_GAP
         track_y = {net: base + i * TRACK_PITCH for i, net in enumerate(order)}
         for tag, kind, net, (px, py1, py2) in pins:
@@ -404,8 +425,12 @@ def build(folder):
                 layout.via("via1", px, pad)
                 layout.rect("metal2", px - M2_WIDTH // 2, pad, px + M2_WIDTH // 2, ty)
             layout.via("via2", px, ty)
+        # The rail track spans the channel, so it shields the legs from the
+        # switch drive tracks above it.
         for net in order:
-            xs = [p[3][0] for p in pins if p[2] == net]
+            xs = [p[3][0] for p in pins if p[2] == net] or [left - 120]
+            if net in ("VDD", "VSS") and any(switching(other) for other in order):
+                xs.append(right)
             channel_pins.append((net, track_y[net], min(xs), max(xs)))
         y = base + len(order) * TRACK_PITCH + ROW_GAP
 
@@ -413,7 +438,11 @@ def build(folder):
     count = {}
     for net, *_ in channel_pins:
         count[net] = count.get(net, 0) + 1
-    spined = sorted(net for net in count if count[net] > 1 or net in PORTS)
+    # Switch drive spines lie outermost, beyond the VSS spine, so that their
+    # edges couple into neither the legs nor the mirror and amplifier nets.
+    spine_rank = {0: 0, 1: 2, 2: 3}
+    spined = sorted((net for net in count if count[net] > 1 or net in PORTS),
+                    key=lambda net: (1 if net == "VSS" else spine_rank[net_rank(net)[0]], net))
     missing = [port for port in PORTS if port not in count]
     if missing:
         sys.exit(f"lt_core.py: ports with no pin: {', '.join(missing)}")

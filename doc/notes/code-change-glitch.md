@@ -147,3 +147,21 @@ A driver that both cancels the kick and keeps the leg drain at the rails
 needs the opposite edges matched to well under 1 ns at a crossing above
 1.2 V; attempt 5 aimed at that and missed, so the kick and the drain charge
 are not yet predicted well enough by hand to size it.
+
+### 4.6 Attempt 6: channel and spine order of the drive nets
+
+Two scratch runs of the extracted deck (tt, nominal, 62 to 61, excursion
+1.56 mV as drawn) split the wiring's share. Removing every capacitor between
+the drive nets (D, the drivers' inner nodes, G and H) and the legs or rails
+(l0 to l5, IO1, IO2) gave 0.13 mV and halved the rail kick to 15 mV.
+Removing those between the drive nets and the mirror and amplifier nets
+(XG, X1, X2, VCN, RG, the amplifier's nodes) gave 0.83 mV. In the drawn core
+every G track lies next to its own leg drain's track, and the G0 spine next
+to the amplifier's diode node.
+
+The steering channel is reordered so that the legs and rails lie below, then
+VSS and VG, then a pinless VDD shield track, and the drive tracks on top.
+The rail tracks of a channel with drive nets span the channel. The drive
+spines lie outermost, beyond the VSS and VDD spines. The estimate before the
+run was a nominal excursion below 0.5 mV and the eight seeds below 1.5 mV,
+because the amplifier offset's share (about 0.8 mV per mV) is left.
