@@ -287,6 +287,12 @@ Mirror cascodes           Split in halves as ABCCBA, each half in its own n-well
                           strapped to its source.
 ========================  ========================================================
 
+In the steering channel the rail and leg tracks lie lowest, then VSS, VG and
+a VDD shield track, and the switch drive tracks on top. The drive spines lie
+outermost, beyond the VSS and VDD spines. Without this order the switch
+gates' edges coupled into the leg drains and the mirror and amplifier nets and
+gave the false trip of note "False trip on a code change".
+
 The single-unit legs cannot be common-centroid without splitting a unit,
 and a split unit no longer matched the replica in the model (section 2).
 Their gradient error is not covered by any run, because the kit's mismatch

@@ -127,16 +127,18 @@ through the switches and the channel wiring, which cuts the heavy rail
 cascode's current while it lasts, and the leg drains' wiring (33 fF between
 l0 and l1 alone) must be recharged from the rails once the leg has moved.
 
-### 4.5 Attempts on the switch drivers
+### 4.5 Attempts on the switch drivers and their wiring
 
 Each attempt below is the extracted glitch bench, tt, 62 to 61, nominal and
-eight seeds. None was kept; the drivers stay as drawn before.
+eight seeds. Attempts 3 to 5 were not kept, and the drivers stay as drawn
+before. Attempt 6 is kept.
 
 | Attempt | Hand estimate | Nominal | Eight seeds |
 |---|---|---|---|
 | 3. G and H with equal fast edges (pull-downs 0.42/0.15), so the kicks of opposite edges cancel | rail kick below 10 mV, excursion below 0.5 mV | 2.31 mV; rail kick 7.7 mV | 1.65 to 2.85 mV, no false trip |
 | 4. Switches on at once and off after two long inverters (NAND drivers), so both are fully on for a few ns and the leg drain stays at the rails | excursion below 0.3 mV | 17.4 mV, false trip | every seed 15.7 to 18.2 mV |
 | 5. As 3, pull-downs 0.42/0.5 so the gates cross above 1.2 V | excursion 0.5 to 1 mV | 3.55 mV, false trip | 2.67 to 4.36 mV |
+| 6. Drive tracks and spines behind rail shields (section 4.6) | nominal below 0.5 mV, seeds below 1.5 mV | 0.21 mV | 0.20 to 0.22 mV, no false trip |
 
 Attempt 4 failed because its off edges came some 50 to 120 ns late, and for
 that long the rising edges' kick was left uncancelled: the joined rails
@@ -165,3 +167,10 @@ The rail tracks of a channel with drive nets span the channel. The drive
 spines lie outermost, beyond the VSS and VDD spines. The estimate before the
 run was a nominal excursion below 0.5 mV and the eight seeds below 1.5 mV,
 because the amplifier offset's share (about 0.8 mV per mV) is left.
+
+The run (`signoff sim signoff/laddertrip.toml glitch --corner tt --at
+change=6261`, core extracted, build/g2) gave 0.21 mV nominal and 0.20 to
+0.22 mV over the eight seeds, and TRIP stayed low in all nine cases. The
+seeds spread far less than the estimate allowed. With the drive edges no
+longer kicking the rails, the joined rails stay at one potential during the
+overlap, so the amplifier's offset moves almost no charge.
