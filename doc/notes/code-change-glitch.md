@@ -101,7 +101,8 @@ Eight mismatch seeds at tt on 62 to 61 (`--samples 8`) gave excursions of
 0.62 to 3.15 mV, and seeds 2 and 8 (2.95 and 3.15 mV) tripped falsely. The
 bench sets SENSE 1 mV inside a trip point that its 0.2 mV/us ramp reads about
 0.5 mV late, so the margin in these cases is nearer 0.5 mV than 1 mV. The
-row code_change_trip_mismatch holds this case and is open in signoff/pending.
+row code_change_trip_mismatch holds this case. It was met by attempt 6
+(section 4.6).
 
 ### 4.4 Cause of the remaining excursion
 
@@ -174,3 +175,30 @@ change=6261`, core extracted, build/g2) gave 0.21 mV nominal and 0.20 to
 seeds spread far less than the estimate allowed. With the drive edges no
 longer kicking the rails, the joined rails stay at one potential during the
 overlap, so the amplifier's offset moves almost no charge.
+
+## 5. Result
+
+With attempt 6 the glitch bench kept TRIP right in all 36 cases of the
+twelve changes at tt, ss_cold and ff_hot (`signoff sim
+signoff/laddertrip.toml glitch --corner C --samples 0 --at change=...`,
+core extracted, build/g12_tt, build/g12_ss_cold and build/g12_ff_hot). The
+excursions in mV are listed below.
+
+| Change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 62 to 61 | 0.21 | 0.40 | 0.16 |
+| 48 to 47 | 0.03 | 0.05 | 0.02 |
+| 32 to 31 | 0.02 | 0.33 | 0.02 |
+| 16 to 15 | 0.02 | 0.03 | 0.03 |
+| 42 to 21 | 0.68 | 0.85 | 0.73 |
+| 2 to 1 | 0.07 | 0.10 | 0.07 |
+| 61 to 62 | 0.16 | 0.28 | 0.13 |
+| 47 to 48 | 0.04 | 0.05 | 0.03 |
+| 31 to 32 | 0.03 | 0.04 | 0.03 |
+| 15 to 16 | 0.03 | 0.04 | 0.03 |
+| 21 to 42 | 0.59 | 0.75 | 0.63 |
+| 1 to 2 | 0.12 | 0.16 | 0.11 |
+
+The largest excursion is now the change 42 to 21, where every bit flips.
+Eight mismatch seeds at tt on that change (`--samples 8 --at change=4221`,
+build/g4221_mc) gave 0.66 to 0.69 mV, and TRIP stayed low in all eight.
