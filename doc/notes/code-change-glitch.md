@@ -202,3 +202,9 @@ excursions in mV are listed below.
 The largest excursion is now the change 42 to 21, where every bit flips.
 Eight mismatch seeds at tt on that change (`--samples 8 --at change=4221`,
 build/g4221_mc) gave 0.66 to 0.69 mV, and TRIP stayed low in all eight.
+
+The settle bench at tt with the reordered core (`signoff sim
+signoff/laddertrip.toml settle --corner tt`, build/settle_tt) gave
+code_change_settling 1.12 us and search_step_decision 0.94 us, against
+1.14 us and 1.07 us recorded for the core before. No other corner of the
+settle bench was run.
