@@ -153,9 +153,9 @@ overlap moves no current out of the threshold. With hysteresis enabled and
 SENSE 1 mV inside the new code's trip point, TRIP kept its state over twelve
 changes with bits flipping both ways, near the bottom, middle and top of the
 range, at tt, ss_cold and ff_hot, and over eight mismatch seeds on 62 to 61
-at tt (``signoff sim`` glitch bench, lt_core extracted). The threshold's
-excursion beyond its final value was at most 1.25 mV. No blanking of TRIP
-after a code change is needed.
+at tt (glitch bench, lt_core extracted). At tt the threshold's excursion
+beyond its final value was at most 0.46 mV (``signoff sim`` glitch bench).
+No blanking of TRIP after a code change is needed.
 
 The threshold settles within 0.25 LSB of final in at most 0.65 us after any
 of the settle bench's changes at ff_hot, the slowest of the three corners,

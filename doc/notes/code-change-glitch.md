@@ -228,3 +228,11 @@ signoff/laddertrip.toml settle --corner tt`, build/settle_tt) gave
 code_change_settling 1.12 us and search_step_decision 0.94 us, against
 1.14 us and 1.07 us recorded for the core before. No other corner of the
 settle bench was run.
+
+On the merged core (attempt 6 with the 6/10 mirror and its 16 LSB
+keep-alive) the glitch bench at tt (`signoff sim signoff/laddertrip.toml
+glitch --corner tt`, core extracted) kept TRIP right in all twelve changes,
+with excursions of 0.46 mV at most (21 to 42) and 0.44 mV on 42 to 21, and
+the eight seeds on 62 to 61 gave 0.18 to 0.20 mV. The loops bench at tt gave
+a least phase margin of 75.2 deg (dump rail loop, code 63). The other
+corners of the merged core come from the CI run that the README names.
