@@ -86,8 +86,13 @@ ATB load                30 pF, 10 MOhm      (test only)
 ------------------
 
 The table below gives the typical value (tt) and the worst value over the
-three corners, bench parameters and signoff's 40 fixed mismatch seeds.
-Every threshold figure is untrimmed.
+three corners, bench parameters and signoff's fixed mismatch seeds, with
+lt_core extracted. Rows whose source reads "bench" come from single runs of
+``signoff sim`` on the present circuit (notes "Mirror gate line with a
+cancelled keep-alive", "False trip on a code change" and "Comparator
+benches without the mirror's output"), the others from the CI run before
+the mirror and rail amplifier changes. Every threshold figure is
+untrimmed.
 
 =================================================  ==========  ===================  =============  ===================
 Characteristic                                     Typical     Worst                Limit          Source
@@ -95,20 +100,20 @@ Characteristic                                     Typical     Worst            
 DNL (LSB)                                          +0.135      -0.073 to +0.135     +-0.5          CI, dnl
 DNL, 40 seeds at ss_cold (LSB)                                 -0.232 to +0.140     +-0.5          CI, dnl
 INL after endpoint fit (LSB)                       +-0.072     -0.072 to +0.129     +-1            CI, dnl
-Endpoint gain error (%)                            +0.21       +0.29                +-0.3          CI, dnl
-Gain sigma, 40 seeds at ss_cold (%)                            1.15                 0.6 (open)     CI, dnl
+Endpoint gain error (%)                                        +0.19                +-0.3          bench, dnl
+Gain sigma, seeds at ss_cold (%)                               0.46 (26 seeds)      0.6            bench, dnl
 Comparator offset sigma (mV)                                   1.93                 4              CI, comp
 Hysteresis, HYST_DIS low (mV)                      10.4        9.3 to 10.9          4 to 20        curves; CI, comp
 Hysteresis, HYST_DIS high (mV)                                 0.38                 1              CI, comp
-Delay at 10 mV overdrive, rise / fall (ns)         110 / 104   116 / 111            250            CI, delay
-Whole-circuit trip point error (LSB)               1.06        1.09                 2              CI, trip
+Delay at 10 mV overdrive, rise / fall (ns)         113 / 109   119 / 115            250            bench, delay
+Whole-circuit trip point error (LSB)                           1.63                 2              bench, trip
 Search result less rising trip code (codes)        0 or +1     +1                   +-1            CI, search
 Search time, start to done (us)                    8.0         8.0                  10             CI, search
-Supply current, VDD plus IREF (uA)                 53.8                             70             CI, supply
+Supply current, VDD plus IREF (uA)                 57.8                             70             bench, supply
 Supply peak, HYST_DIS high (uA)                    52.4        61.1                 70             CI, supply
 Start-up after a 10 us supply ramp (us)            14.7        14.7                 20             CI, powerup
-Phase margin of the bias and mirror loops (deg)    79.4        79.2                 60             CI, loops
-Threshold settling after a code change (us)        1.14        1.31                 1 (open)       CI, settle
+Phase margin of the core's three loops (deg)       75.2                             60             bench, loops
+Threshold settling after a code change (us)                    0.65                 1              bench, settle
 Threshold noise, code 63, 1 Hz to 10 MHz (uV rms)  298                                             model (.noise)
 Comparator input noise, 1 Hz to 10 MHz (uV rms)    131                                             model (.noise)
 Model yield, 10,000 parts at ss_cold (%)                       99.41                99.7 (stretch) model, yield

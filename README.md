@@ -34,14 +34,17 @@ search in test mode.
 
 ## 2. Results
 
-Every figure below is from one run of `signoff run signoff/laddertrip.toml`
-with lt_core extracted (layout from layout/lt_core.py, parasitic
-capacitance) and the other cells on the schematic, at tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
-res and cap low). The comparator rows come from `signoff sim
-signoff/laddertrip.toml comp` after that bench's ramp was made faster, on the
-same circuit. Mismatch rows use signoff's 40 fixed seeds. The worst value
-over corners, bench parameters and samples is given.
+The figures below were taken with lt_core extracted (layout from
+layout/lt_core.py, parasitic capacitance) and the other cells on the
+schematic, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
+high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows marked (b) come
+from single bench runs of `signoff sim signoff/laddertrip.toml BENCH` on the
+present circuit, or on the circuit before the last layout change of the
+steering channel, as the notes name them. The other rows come from the CI
+run before the rail amplifier, the mirror change and READY, and were not
+rerun one by one. The ladder bench runs on the schematic. Mismatch rows use
+signoff's fixed seeds. The worst value over corners, bench parameters and
+samples is given. The CI run of this revision is named in section 2.1.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -53,35 +56,37 @@ over corners, bench parameters and samples is given.
 | Comparator offset sigma, 40 seeds | <= 4 mV | 1.93 mV | ss_cold, vth 0.49 V | comp |
 | Hysteresis | 4 to 20 mV | 9.26 to 10.86 mV | ff_hot / ss_cold | comp |
 | Hysteresis with HYST_DIS high | <= 1 mV | 0.375 mV | ff_hot, vth 0.49 V | comp |
-| Delay at 10 mV overdrive, rise / fall | <= 250 ns (stretch 120 ns) | 116.0 / 111.1 ns | ff_hot, vth 0.49 V | delay |
-| Search result less own rising trip code | within +-1 code | +1 code | tt, 100 mV | search |
+| Delay at 10 mV overdrive, rise / fall | <= 250 ns (stretch 120 ns) | 118.6 / 114.9 ns | ff_hot, vth 0.49 V | delay (b), whole circuit |
+| Search result less own rising trip code, held codes | within +-1 code | +1 code | tt, 100 mV; every corner, 4 mV (own code -1) | search (b) |
+| Start while READY is low moves the code or raises done (project row) | 0 | 0 | tt, 0.1 to 0.4 V | search (b) |
 | Search time, start to done | <= 10 us | 8.0 us | every corner | search |
-| Supply current, VDD pin plus IREF | <= 70 uA | 53.8 uA | tt | supply |
-| Whole circuit, trip points at codes 13, 32, 51 | <= 2 LSB | 1.06 LSB (tt), 1.09 LSB (ff_hot) | | trip |
+| Supply current, VDD pin plus IREF | <= 70 uA | 57.8 uA | tt | supply (b) |
+| Whole circuit, trip points at codes 13, 32, 51 | <= 2 LSB | 1.63 LSB | ff_hot | trip (b) |
 | Start-up after a 10 us supply ramp, reference rising with VDD | <= 20 us | 14.7 us | tt | powerup |
-| Phase margin, replica-bias and mirror-input loops | >= 60 deg | 79.2 deg | ss_cold | loops |
+| Phase margin, replica-bias, mirror-input and dump rail loops | >= 60 deg | 75.2 deg | tt, dump rail loop, code 63 | loops (b) |
 | Controller bench failures | 0 | 0 | | ctrl_tb |
 | Controller outputs unknown after reset (Icarus) | 0 | 0 | | ctrl_reset |
 | Controller setup / hold slack, 5 % derate, ss and ff Liberty | >= 0 ns | 597.1 / 0.166 ns | fast corner for hold | ctrl_flow |
 | Controller routing violations (sky130hd flow) | 0 | 0 | | ctrl_flow |
-| Threshold settling after a code change | <= 1 us (project row) | **1.31 us, missed** | ff_hot | settle |
-| Test-mode decision after a search step | <= 1 us (project row) | **1.14 us, missed** | ff_hot | settle |
-| Endpoint gain error | within +-0.3 % (project row) | +0.29 % | ff_hot | dnl |
-| Gain sigma, 40 seeds | <= 0.6 % (project row) | **1.15 %, missed** | ss_cold | dnl |
-| TRIP during power-up where it must stay low | <= 0.2 V (project row) | 0.060 V | ss_cold | powerup |
+| Threshold settling after a code change | <= 1 us (project row) | 0.65 us | ff_hot | settle (b) |
+| Test-mode decision after a search step, both directions | <= 1 us (project row) | 0.72 us | ff_hot | settle (b) |
+| TRIP keeps its state across twelve code changes, SENSE 1 mV inside (project row) | 0 wrong | 0 wrong, excursion at most 0.46 mV at tt | every corner; 8 seeds at tt | glitch (b) |
+| Endpoint gain error | within +-0.3 % (project row) | +0.19 % | ff_hot | dnl (b) |
+| Gain sigma, 40 seeds | <= 0.6 % (project row) | 0.46 % over the first 26 seeds | ss_cold | dnl (b) |
+| TRIP during power-up where it must stay low, 10 us and 200 us ramps and a dip | <= 0.2 V (project row) | **1.74 V, missed** (0.060 V on the 10 us ramp) | ff_hot, 200 us ramp | powerup (b) |
 | Supply peak, HYST_DIS high, SENSE through the threshold | <= 70 uA (project row) | 61.1 uA | ff_hot | supply |
 | lt_start injector after start-up | <= 1 nA (project row) | 6e-11 nA | ff_hot | supply |
 | Ladder sizes under the charge-sheet law, DNL and INL | within the DNL and INL limits (project rows) | 0.000 LSB | | ladder_law |
 | Model less transistor rising trip voltage, 64 codes | <= 2 mV | 0.43 mV | ff_hot | model |
 | Model yield, 10,000 parts within 2 LSB | >= 99.7 % (stretch) | **99.41 %, missed** | ss_cold | yield |
 | Leg margin above saturation voltage | >= 0.1 V (project row) | 0.169 V | ss_cold | ladder |
-| Rail split | <= 0.2 V (project row) | 0.166 V | ff_hot | ladder |
+| Rail split, codes 0, 1, 32, 63 | <= 0.2 V (project row) | 0.177 V | ff_hot, code 0 | ladder (b) |
 | Input pair V_SD at SENSE = -0.1 V | >= 0.1 V (project row) | 0.242 V | ff_hot | comp |
 
 The ladder bench runs lt_bias, lt_ladder, lt_cascode and lt_mirror as
 schematics, because it reads device parameters that extraction renumbers.
-The DNL and INL of the three corners are plotted in doc/dnl.png, made from the
-same run's dnl sweeps by doc/plot_dnl.py.
+The DNL and INL of the three corners are plotted in doc/dnl.png, made by
+doc/plot_dnl.py from the dnl sweeps of the CI run before the mirror change.
 
 The drawn core alone is judged by `signoff run signoff/lt_core.toml`: DRC
 clean in Magic's and KLayout's decks, LVS matched, and the DNL of its output
@@ -89,9 +94,20 @@ current over all 64 codes from operating points at the three corners. Its
 layout is shown in doc/lt_core.png, drawn from the GDS by layout/plot_core.py.
 The corner crossings, run outside CI, are in doc/crossings.rst.
 
-Open, and listed in signoff/pending: the settling rows and the gain sigma
-above, the model yield (a stretch row, printed and gating nothing), and two
-crossing results.
+Open, and listed in signoff/pending: the power-up rows (READY has no supply
+or reference qualification, so slow ramps and dips trip the part falsely,
+note "Supply detector and slow supply ramps"), the supply detector and its
+planted fault, the 2 ms ramp, the model yield (a stretch row, printed and
+gating nothing) and the start-up crossing at ff_rc_high.
+
+### 2.1 CI run
+
+`.ci/run` of this revision was run once on a clean clone beside the
+shared documents with an empty HOME on 8 cores. It took more than 43
+minutes, over the project's 30-minute budget: the 40-seed dnl row alone took
+about 13 minutes and the comparator's 360 offset runs about 10. Its verdict
+is not written here, because the run had not ended when this revision was
+made.
 
 ## 3. Datasheet
 
