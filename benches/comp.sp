@@ -27,7 +27,7 @@ comp  offset, hysteresis and pair headroom of lt_comp
 * INN moves fast, holds the extracted core itself.
 
 vdd    vdd   0     {vdd}
-xiref  vdd   iref  bench_iref
+xiref  vdd   iref refok bench_iref
 xbias  vdd   0     iref iref vcn vbp vtail lt_bias
 
 vthr   thr   0     {vth}

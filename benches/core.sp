@@ -16,7 +16,7 @@ core bench: output current of the drawn core at every code
 * ------------------------------------------------------------------------------
 
 vdd   vdd 0 {vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 
 vb0 b0 0 0
 vb1 b1 0 0

@@ -24,7 +24,7 @@ delay  lt_comp delay at 10 mV overdrive
 * capacitance. The run starts from the operating point, where READY is high.
 
 vdd   vdd 0 {vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 
 vd0 e0 0 {vdd*bit(code(vth), 0)}
 vd1 e1 0 {vdd*bit(code(vth), 1)}
@@ -55,7 +55,7 @@ vstep  sense ramp  pwl(0 {r1} 1u {r1} 1.002u {r2} 3u {r2} 3.002u {f1} 5u {f1} 5.
 vramp  ramp  0     pwl(0 {on*(code(vth)*lsb-0.02)} {ramp} {on*(code(vth)*lsb+0.02)} {2*ramp} {on*(code(vth)*lsb-0.02)})
 rsense sense inp   10k
 
-xdut   vdd 0 iref inp d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
+xdut   vdd 0 iref refok inp d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload  trip  vdd bench_load
 xloadr ready vdd bench_load
 

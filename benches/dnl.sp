@@ -18,7 +18,7 @@ dnl bench: rising trip point of every code, whole analog circuit
 * ------------------------------------------------------------------------------
 
 vdd   vdd 0 {vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 
 * SENSE is recorded at the source, ahead of the 10 kOhm, so that comparator
 * kickback on the pin does not fold the sweep back on itself.
@@ -49,7 +49,7 @@ xhy 0 hyst vdd bench_drive
 xab 0 atben vdd bench_drive
 ratb atb 0 10Meg
 
-xdut vdd 0 iref pin d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
+xdut vdd 0 iref refok pin d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload trip vdd bench_load
 xloadr ready vdd bench_load
 

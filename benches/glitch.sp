@@ -16,7 +16,7 @@ glitch bench: TRIP keeps its state across a normal-mode code change
 .csparam change_c={change}
 
 vdd   vdd 0 {vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 
 * ------------------------------------------------------------------------------
 * Code pins
@@ -49,7 +49,7 @@ xhy 0 hyst vdd bench_drive
 xab 0 atben vdd bench_drive
 ratb atb 0 10Meg
 
-xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
+xdut vdd 0 iref refok sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload trip vdd bench_load
 xloadr ready vdd bench_load
 

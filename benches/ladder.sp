@@ -14,7 +14,7 @@ ladder bench: leg saturation margin and rail split of the core
 .param vdd=1.8
 
 vdd   vdd 0 {vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 
 vb0 b0 0 0
 vb1 b1 0 0

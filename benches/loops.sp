@@ -13,7 +13,7 @@ loops bench: phase margin of the replica-bias, mirror-input and dump-rail loops
 .param code=1
 
 vdd   vdd 0 {vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 
 eb0 e0 0 vdd 0 {floor(code/1)  - 2*floor(code/2)}
 eb1 e1 0 vdd 0 {floor(code/2)  - 2*floor(code/4)}

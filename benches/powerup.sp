@@ -22,10 +22,12 @@ powerup bench: threshold and TRIP after a supply ramp, reference following VDD
 * ------------------------------------------------------------------------------
 * VDD ramps from 0 to full in the time ramp. A dip falls to vdip in 1 us at
 * tdip, stays there for 10 us and returns in 1 us. The reference comes up and
-* goes down with VDD. Code pins follow the supply through kit buffers.
+* goes down with VDD, or holds at 0.5 V with ref_hold=1, and REF_OK comes from
+* the bench reference's good flag. Code pins follow the supply through kit
+* buffers.
 
 vdd   vdd 0 pwl(0 0 {ramp} {vdd} {tdip} {vdd} {tdip+1u} {vdip} {tdip+11u} {vdip} {tdip+12u} {vdd})
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 
 vsense sin 0 {vsense}
 rsense sin sense 10k
@@ -46,7 +48,7 @@ xhy 0 hyst vdd bench_drive
 xab 0 atben vdd bench_drive
 ratb atb 0 10Meg
 
-xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
+xdut vdd 0 iref refok sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload trip vdd bench_load
 xloadr ready vdd bench_load
 
@@ -58,31 +60,35 @@ xloadr ready vdd bench_load
 * places two more cases, 20 mV below it and at it, inside the hysteresis band,
 * and both must end low because TRIP is held untripped until the threshold is
 * valid. The three cases are repeated at code 32 on a 200 us ramp. The case
-* 20 mV below runs once more on a 10 us ramp with a dip to vdip at 40 us,
-* where READY must fall and rise again, and settling is then timed from the
-* return through 90 % VDD. A last run at code 32 has no reference, and TRIP
-* must end low. hold_trip_max_v is the highest TRIP level of every case that
-* must stay low, over the whole run. slow=1 runs only the three cases at code
-* 32 on a 2 ms ramp, which is too long for CI.
+* 20 mV below runs twice more on a 10 us ramp with a dip to vdip 30 us after
+* the ramp, once with the reference following VDD, so that REF_OK falls, and
+* once with the reference held, so that only the supply detector sees the
+* dip. In both, READY must fall and rise again, and settling is then timed
+* from the return through 90 % VDD. A last run at code 32 has no reference, and TRIP must end
+* low. hold_trip_max_v is the highest TRIP level of every case that must stay
+* low, over the whole run, and dip_ready_max_v the highest READY level over
+* the last 6 us of either dip. slow=1 runs only the three cases at code 32 on
+* a 2 ms ramp, and the held-reference dip 30 us after such a ramp, which is
+* too long for CI.
 
 .control
 set num_threads=1
 let worst = 0
 let false_max = 0
 let vth_above = 0
-let dip_low = -1
+let dip_low = -100
 set ok = 1
 
 if slow_c > 0
-  compose codes values 32 32 32
-  compose kinds values 0 1 2
-  compose ramps values 2e-3 2e-3 2e-3
-  compose dips values 0 0 0
+  compose codes values 32 32 32 32
+  compose kinds values 0 1 2 1
+  compose ramps values 2e-3 2e-3 2e-3 2e-3
+  compose dips values 0 0 0 2
 else
-  compose codes values 1 1 1 32 32 32 32 32 32 32
-  compose kinds values 0 1 2 0 1 2 0 1 2 1
-  compose ramps values 10e-6 10e-6 10e-6 10e-6 10e-6 10e-6 200e-6 200e-6 200e-6 10e-6
-  compose dips values 0 0 0 0 0 0 0 0 0 1
+  compose codes values 1 1 1 32 32 32 32 32 32 32 32
+  compose kinds values 0 1 2 0 1 2 0 1 2 1 1
+  compose ramps values 10e-6 10e-6 10e-6 10e-6 10e-6 10e-6 200e-6 200e-6 200e-6 10e-6 10e-6
+  compose dips values 0 0 0 0 0 0 0 0 0 1 2
 end
 
 let run = 0
@@ -105,7 +111,7 @@ while run < length(codes)
   let tdip_s = 1
   let tstop = ramp_s + 30e-6
   if dip > 0
-    let tdip_s = 40e-6
+    let tdip_s = ramp_s + 30e-6
     let tstop = tdip_s + 42e-6
   end
   let tmax = ramp_s/400
@@ -113,10 +119,16 @@ while run < length(codes)
     let tmax = 50e-9
   end
 
+  let hold = 0
+  if dip = 2
+    let hold = 1
+  end
+
   alterparam code=$&code_now
   alterparam vsense=$&vs
   alterparam ramp=$&ramp_s
   alterparam tdip=$&tdip_s
+  alterparam ref_hold=$&hold
   reset
   save xdut.vth trip vdd ready
   tran 20n $&tstop 0 $&tmax uic
@@ -167,27 +179,31 @@ while run < length(codes)
     set ok = 0
   end
 
-  * READY high before the dip, low in it and high at the end
+  * READY high before the dip, low over the dip's last 6 us and high at the
+  * end. The sentinels lie outside any level that READY can take.
   if dip > 0
-    let ready_before = -1
-    let ready_low = -1
-    let t_dip_end = tdip_s + 12e-6
+    let ready_before = -100
+    let ready_in = -100
+    let t_in = tdip_s + 5e-6
+    let t_dip_end = tdip_s + 11e-6
     meas tran ready_before find v(ready) at=$&tdip_s
-    meas tran ready_low min v(ready) from=$&tdip_s to=$&t_dip_end
+    meas tran ready_in max v(ready) from=$&t_in to=$&t_dip_end
     if ready_before < 0.5*vdd_final
-      echo "error: dip: READY not high before the dip"
+      echo "error: dip $&dip: READY not high before the dip"
       set ok = 0
     end
-    if ready_low < 0
-      echo "error: dip: READY not measured in the dip"
+    if ready_in < -10
+      echo "error: dip $&dip: READY not measured in the dip"
       set ok = 0
     end
     if v(ready)[last] < 0.5*vdd_final
-      echo "error: dip: READY low at the end"
+      echo "error: dip $&dip: READY low at the end"
       set ok = 0
     end
-    let dip_low = ready_low
-    echo "dip: READY $&ready_before V before the dip and at least $&ready_low V in it"
+    if ready_in > dip_low
+      let dip_low = ready_in
+    end
+    echo "dip $&dip, reference held $&hold: READY $&ready_before V before the dip and at most $&ready_in V over its last 6 us"
   end
 
   let settle = t_vth
@@ -209,6 +225,7 @@ end
 * no reference
 if slow_c = 0
   alterparam iref_on=0
+  alterparam ref_hold=0
   alterparam code=32
   alterparam vsense=0.27
   alterparam ramp=10e-6
@@ -232,9 +249,7 @@ end
 if $ok = 1
   echo "settle_us = $&worst"
   echo "hold_trip_max_v = $&false_max"
-  if slow_c = 0
-    echo "dip_ready_low_v = $&dip_low"
-  end
+  echo "dip_ready_max_v = $&dip_low"
 end
 .endc
 .end

@@ -38,7 +38,7 @@ search bench: test-mode search of the whole circuit through d_cosim
 * ------------------------------------------------------------------------------
 
 vdd   vdd 0 pwl(0 0 10u {vdd})
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 
 vclk    clk     0 pulse(0 {vdd} 0.5u 3n 3n 497n 1u)
 vrst    rst_n   0 pwl(0 0 1.2u 0 1.203u {vdd})
@@ -95,7 +95,7 @@ rsense sin sense 10k
 * Part
 * ------------------------------------------------------------------------------
 
-xdut   vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
+xdut   vdd 0 iref refok sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload  trip  vdd bench_load
 xloadr ready vdd bench_load
 

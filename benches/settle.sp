@@ -13,8 +13,14 @@ settle bench: threshold settling and TRIP's decision after code changes
 .func bit(k, i) {floor(k/pow(2, i)) - 2*floor(k/pow(2, i + 1))}
 .csparam vdd_c={vdd}
 
+* A run holds one case when change (settling) or code (decision) is given,
+* and every case when both stay 0.
+.param change=0 code=0
+.csparam change_c={change}
+.csparam code_c={code}
+
 vdd   vdd 0 {vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 
 * ------------------------------------------------------------------------------
 * Code pins
@@ -50,7 +56,7 @@ xhy vdd hyst vdd bench_drive
 xab 0 atben vdd bench_drive
 ratb atb 0 10Meg
 
-xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
+xdut vdd 0 iref refok sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload trip vdd bench_load
 xloadr ready vdd bench_load
 
@@ -61,6 +67,9 @@ let half = vdd_c/2
 let worst = 0
 let decide = 0
 let from_zero = 0
+let ran_settle = 0
+let ran_decide = 0
+let ran_zero = 0
 
 * ------------------------------------------------------------------------------
 * Last exit from a 0.25 LSB band around the final threshold
@@ -70,33 +79,36 @@ let from_zero = 0
 
 * Each change is written as 100 x from + to
 foreach change 1 4 8 32 63 6300 3132 3231 800 100 102 201
-  let from = floor($change/100)
-  let to = $change - 100*from
-  alterparam k0=$&from
-  alterparam k1=$&to
-  alterparam k2=$&to
-  alterparam k3=$&to
-  alterparam k4=$&to
-  alterparam k5=$&to
-  alterparam s1=0
-  alterparam s2=0
-  reset
-  save xdut.vth
-  tran 10n 30u 0 20n
-  let final = v(xdut.vth)[length(v(xdut.vth)) - 1]
-  let error = abs(v(xdut.vth) - final)
-  let t_band = -1
-  meas tran t_band when error=1.953125m fall=LAST
-  if t_band < 10u
-    echo "error: code $&from to $&to: no exit from the band after the change"
-    set ok = 0
+  if code_c = 0 and (change_c = 0 or change_c = $change)
+    let ran_settle = 1
+    let from = floor($change/100)
+    let to = $change - 100*from
+    alterparam k0=$&from
+    alterparam k1=$&to
+    alterparam k2=$&to
+    alterparam k3=$&to
+    alterparam k4=$&to
+    alterparam k5=$&to
+    alterparam s1=0
+    alterparam s2=0
+    reset
+    save xdut.vth
+    tran 10n 30u 0 20n
+    let final = v(xdut.vth)[length(v(xdut.vth)) - 1]
+    let error = abs(v(xdut.vth) - final)
+    let t_band = -1
+    meas tran t_band when error=1.953125m fall=LAST
+    if t_band < 10u
+      echo "error: code $&from to $&to: no exit from the band after the change"
+      set ok = 0
+    end
+    let settle_us = (t_band - 10u)*1e6
+    echo "code $&from to $&to: $&settle_us us"
+    if settle_us > worst
+      let worst = settle_us
+    end
+    destroy all
   end
-  let settle_us = (t_band - 10u)*1e6
-  echo "code $&from to $&to: $&settle_us us"
-  if settle_us > worst
-    let worst = settle_us
-  end
-  destroy all
 end
 
 * ------------------------------------------------------------------------------
@@ -113,97 +125,101 @@ end
 * those changes, and the change from 0 is printed on its own.
 
 foreach c 1 2 8
-  alterparam k0=$c
-  alterparam k1=$c
-  alterparam k2=$c
-  alterparam k3=$c
-  alterparam k4=$c
-  alterparam k5=$c
-  alterparam s1=0
-  alterparam s2=0
-  reset
-  save xdut.vth trip
-  op
-  let vth_dc = v(xdut.vth)
-  let vth_mv = 1e3*vth_dc
-  set vth_found = "$&vth_mv"
-  let lo = vth_dc - 0.006
-  let hi = vth_dc + 0.003
-  dc vtrim $&lo $&hi 0.1m
-  let trip_pt = -1
-  meas dc trip_pt when v(trip)=$&half cross=1
-  if trip_pt < 0
-    echo "error: code $c: no trip point in the DC sweep"
-    set ok = 0
-  end
-  let trip_mv = 1e3*trip_pt
-  echo "code $c: threshold $vth_found mV, trip point $&trip_mv mV with HYST_DIS high"
-  set trip_found = "$&trip_pt"
-  destroy all
-
-  foreach od 0.001 0.004
-    let double = 2*$c
-    let above = $trip_found + $od
-    let below = $trip_found - $od
-    alterparam k0=$&double
+  if change_c = 0 and (code_c = 0 or code_c = $c)
+    let ran_decide = 1
+    let ran_zero = 1
+    alterparam k0=$c
     alterparam k1=$c
-    alterparam k2=0
+    alterparam k2=$c
     alterparam k3=$c
-    alterparam k4=$&double
+    alterparam k4=$c
     alterparam k5=$c
-    alterparam s1=$&above
-    alterparam s2=$&below
+    alterparam s1=0
+    alterparam s2=0
     reset
-    save trip
-    tran 10n 40u 0 20n
-    let high = v(trip) gt half
-
-    * window 10 to 16 us, TRIP rises
-    meas tran h_start find high at=9.9u
-    meas tran h_end   find high at=15.9u
-    let t_rise = -1
-    meas tran t_rise when v(trip)=$&half cross=LAST from=10u to=16u
-    if h_start > 0.5 or h_end < 0.5 or t_rise < 0
-      echo "error: code $c, $od V: TRIP does not rise after the change from $&double"
+    save xdut.vth trip
+    op
+    let vth_dc = v(xdut.vth)
+    let vth_mv = 1e3*vth_dc
+    set vth_found = "$&vth_mv"
+    let lo = vth_dc - 0.006
+    let hi = vth_dc + 0.003
+    dc vtrim $&lo $&hi 0.1m
+    let trip_pt = -1
+    meas dc trip_pt when v(trip)=$&half cross=1
+    if trip_pt < 0
+      echo "error: code $c: no trip point in the DC sweep"
       set ok = 0
     end
-
-    * window 22 to 28 us, TRIP falls
-    meas tran h_start find high at=21.9u
-    meas tran h_end   find high at=27.9u
-    let t_fall = -1
-    meas tran t_fall when v(trip)=$&half cross=LAST from=22u to=28u
-    if h_start < 0.5 or h_end > 0.5 or t_fall < 0
-      echo "error: code $c, $od V: TRIP does not fall after the change from 0"
-      set ok = 0
-    end
-
-    * window 34 to 40 us, TRIP stays low
-    meas tran h_end   find high at=39.9u
-    meas tran h_peak  max high from=34u to=40u
-    let t_stay = 34u
-    if h_peak > 0.5
-      meas tran t_stay when v(trip)=$&half cross=LAST from=34u to=40u
-    end
-    if h_end > 0.5
-      echo "error: code $c, $od V: TRIP ends high after the change from $&double"
-      set ok = 0
-    end
-
-    let d_rise = (t_rise - 10u)*1e6
-    let d_fall = (t_fall - 22u)*1e6
-    let d_stay = (t_stay - 34u)*1e6
-    echo "code $c, $od V: $&d_rise us rising from $&double, $&d_fall us falling from 0, $&d_stay us low from $&double"
-    if d_rise > decide
-      let decide = d_rise
-    end
-    if d_fall > from_zero
-      let from_zero = d_fall
-    end
-    if d_stay > decide
-      let decide = d_stay
-    end
+    let trip_mv = 1e3*trip_pt
+    echo "code $c: threshold $vth_found mV, trip point $&trip_mv mV with HYST_DIS high"
+    set trip_found = "$&trip_pt"
     destroy all
+
+    foreach od 0.001 0.004
+      let double = 2*$c
+      let above = $trip_found + $od
+      let below = $trip_found - $od
+      alterparam k0=$&double
+      alterparam k1=$c
+      alterparam k2=0
+      alterparam k3=$c
+      alterparam k4=$&double
+      alterparam k5=$c
+      alterparam s1=$&above
+      alterparam s2=$&below
+      reset
+      save trip
+      tran 10n 40u 0 20n
+      let high = v(trip) gt half
+
+      * window 10 to 16 us, TRIP rises
+      meas tran h_start find high at=9.9u
+      meas tran h_end   find high at=15.9u
+      let t_rise = -1
+      meas tran t_rise when v(trip)=$&half cross=LAST from=10u to=16u
+      if h_start > 0.5 or h_end < 0.5 or t_rise < 0
+        echo "error: code $c, $od V: TRIP does not rise after the change from $&double"
+        set ok = 0
+      end
+
+      * window 22 to 28 us, TRIP falls
+      meas tran h_start find high at=21.9u
+      meas tran h_end   find high at=27.9u
+      let t_fall = -1
+      meas tran t_fall when v(trip)=$&half cross=LAST from=22u to=28u
+      if h_start < 0.5 or h_end > 0.5 or t_fall < 0
+        echo "error: code $c, $od V: TRIP does not fall after the change from 0"
+        set ok = 0
+      end
+
+      * window 34 to 40 us, TRIP stays low
+      meas tran h_end   find high at=39.9u
+      meas tran h_peak  max high from=34u to=40u
+      let t_stay = 34u
+      if h_peak > 0.5
+        meas tran t_stay when v(trip)=$&half cross=LAST from=34u to=40u
+      end
+      if h_end > 0.5
+        echo "error: code $c, $od V: TRIP ends high after the change from $&double"
+        set ok = 0
+      end
+
+      let d_rise = (t_rise - 10u)*1e6
+      let d_fall = (t_fall - 22u)*1e6
+      let d_stay = (t_stay - 34u)*1e6
+      echo "code $c, $od V: $&d_rise us rising from $&double, $&d_fall us falling from 0, $&d_stay us low from $&double"
+      if d_rise > decide
+        let decide = d_rise
+      end
+      if d_fall > from_zero
+        let from_zero = d_fall
+      end
+      if d_stay > decide
+        let decide = d_stay
+      end
+      destroy all
+    end
   end
 end
 
@@ -215,61 +231,79 @@ end
 * point, so TRIP is high before the change at 10 us and must fall.
 
 foreach c 3 6 12
-  alterparam k0=$c
-  alterparam k1=$c
-  alterparam k2=$c
-  alterparam k3=$c
-  alterparam k4=$c
-  alterparam k5=$c
-  alterparam s1=0
-  alterparam s2=0
-  reset
-  save xdut.vth trip
-  op
-  let vth_dc = v(xdut.vth)
-  let lo = vth_dc - 0.006
-  let hi = vth_dc + 0.003
-  dc vtrim $&lo $&hi 0.1m
-  let trip_pt = -1
-  meas dc trip_pt when v(trip)=$&half cross=1
-  if trip_pt < 0
-    echo "error: code $c: no trip point in the DC sweep"
-    set ok = 0
-  end
-  set trip_found = "$&trip_pt"
-  destroy all
-
-  foreach od 0.001 0.004
-    let kept = 2*$c/3
-    let below = $trip_found - $od
-    alterparam k0=$&kept
-    alterparam s1=$&below
-    alterparam s2=$&below
+  if change_c = 0 and (code_c = 0 or code_c = $c)
+    let ran_decide = 1
+    alterparam k0=$c
+    alterparam k1=$c
+    alterparam k2=$c
+    alterparam k3=$c
+    alterparam k4=$c
+    alterparam k5=$c
+    alterparam s1=0
+    alterparam s2=0
     reset
-    save trip
-    tran 10n 16u 0 20n
-    let high = v(trip) gt half
-    meas tran h_start find high at=9.9u
-    meas tran h_end   find high at=15.9u
-    let t_fall = -1
-    meas tran t_fall when v(trip)=$&half cross=LAST from=10u to=16u
-    if h_start < 0.5 or h_end > 0.5 or t_fall < 0
-      echo "error: code $c, $od V: TRIP does not fall after the change from $&kept"
+    save xdut.vth trip
+    op
+    let vth_dc = v(xdut.vth)
+    let lo = vth_dc - 0.006
+    let hi = vth_dc + 0.003
+    dc vtrim $&lo $&hi 0.1m
+    let trip_pt = -1
+    meas dc trip_pt when v(trip)=$&half cross=1
+    if trip_pt < 0
+      echo "error: code $c: no trip point in the DC sweep"
       set ok = 0
     end
-    let d_fall = (t_fall - 10u)*1e6
-    echo "code $c, $od V: $&d_fall us falling from $&kept"
-    if d_fall > decide
-      let decide = d_fall
-    end
+    set trip_found = "$&trip_pt"
     destroy all
+
+    foreach od 0.001 0.004
+      let kept = 2*$c/3
+      let below = $trip_found - $od
+      alterparam k0=$&kept
+      alterparam s1=$&below
+      alterparam s2=$&below
+      reset
+      save trip
+      tran 10n 16u 0 20n
+      let high = v(trip) gt half
+      meas tran h_start find high at=9.9u
+      meas tran h_end   find high at=15.9u
+      let t_fall = -1
+      meas tran t_fall when v(trip)=$&half cross=LAST from=10u to=16u
+      if h_start < 0.5 or h_end > 0.5 or t_fall < 0
+        echo "error: code $c, $od V: TRIP does not fall after the change from $&kept"
+        set ok = 0
+      end
+      let d_fall = (t_fall - 10u)*1e6
+      echo "code $c, $od V: $&d_fall us falling from $&kept"
+      if d_fall > decide
+        let decide = d_fall
+      end
+      destroy all
+    end
   end
 end
 
+* ------------------------------------------------------------------------------
+* Figures of the cases run
+* ------------------------------------------------------------------------------
+
+if ran_settle = 0 and ran_decide = 0
+  echo "error: change $&change_c and code $&code_c select no case"
+  set ok = 0
+end
 if $ok = 1
-  echo "settle_max_us = $&worst"
-  echo "decide_max_us = $&decide"
-  echo "decide_from_zero_us = $&from_zero"
+  if ran_settle = 1
+    echo "settle_max_us = $&worst"
+  end
+  if ran_decide = 1
+    echo "decide_max_us = $&decide"
+  end
+  if ran_zero = 1
+    echo "decide_from_zero_us = $&from_zero"
+  end
 end
 .endc
 .end
+

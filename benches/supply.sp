@@ -14,7 +14,7 @@ supply bench: idle current at codes 0 and 63, and its peak through the threshold
 * their own supply so that only the IP is counted.
 vdd   vdd  0 {vdd}
 vddb  vddb 0 {vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 
 * SENSE is a DC level. The sweeps add a 12 mV ramp from 30 us to 150 us, after
 * the idle states have ended.
@@ -50,7 +50,7 @@ xhy eh hyst vddb bench_drive
 xab 0 atben vddb bench_drive
 ratb atb 0 10Meg
 
-xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
+xdut vdd 0 iref refok sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload trip vddb bench_load
 xloadr ready vddb bench_load
 

@@ -9,7 +9,7 @@
 .include lt_tmux.spice
 .include lt_start.spice
 
-.subckt laddertrip VDD VSS IREF SENSE D0 D1 D2 D3 D4 D5 HYST_DIS ATB_EN ATB TRIP READY
+.subckt laddertrip VDD VSS IREF REF_OK SENSE D0 D1 D2 D3 D4 D5 HYST_DIS ATB_EN ATB TRIP READY
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -23,7 +23,7 @@ xcore VDD VSS IREF VCN VBP D0 D1 D2 D3 D4 D5 X1 X1 VTH RG RG lt_core
 xrth  VTH VSS                                         lt_rth
 xcmp  VDD VSS SENSE VTH VTAIL HYST_DIS READY TRIP     lt_comp
 xmux  VDD VSS VTH ATB ATB_EN                          lt_tmux
-xst   VDD VSS IREF VTAIL READY                        lt_start
+xst   VDD VSS IREF VTAIL REF_OK READY                 lt_start
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -37,13 +37,15 @@ Pin         Direction     Description
 ==========  ============  =================================================================
 VDD, VSS    supply        1.62 to 1.98 V
 IREF        input         8 uA from the system reference (0.5 V over an lt_rth copy)
+REF_OK      input         1 once the system reference is within 1 % of its value, from VDD
 SENSE       analog input  -0.1 to 0.6 V, from a source of up to 10 kOhm
 D0 to D5    input         threshold code, from lt_ctrl's code output
 HYST_DIS    input         1 disables the hysteresis
 ATB_EN      input         1 connects VTH to ATB
 ATB         analog out    threshold test pin, for a tester only
 TRIP        output        1 while SENSE is above the threshold
-READY       output        1 once lt_start has seen the bias form and its timer has run
+READY       output        1 once REF_OK is high, the bias has formed and VDD is above the
+                          supply detector, and the hold timer has run since
 ==========  ============  =================================================================
 
 The controller rtl/lt_ctrl.sv drives D0 to D5 and ATB_EN. Its ports are
@@ -77,6 +79,7 @@ Parameter               Range               Unit
 VDD                     1.62 to 1.98        V
 Temperature             -40 to 85           C
 IREF                    8 (0.5 V / R_ref)   uA
+REF_OK                  high only with      IREF within 1 %
 SENSE                   -0.1 to 0.6         V
 SENSE source impedance  up to 10            kOhm
 ATB load                30 pF, 10 MOhm      (test only)
@@ -109,9 +112,9 @@ Delay at 10 mV overdrive, rise / fall (ns)         113 / 109   119 / 115        
 Whole-circuit trip point error (LSB)                           1.63                 2              bench, trip
 Search result less rising trip code (codes)        0 or +1     +1                   +-1            CI, search
 Search time, start to done (us)                    8.0         8.0                  10             CI, search
-Supply current, VDD plus IREF (uA)                 57.8                             70             bench, supply
+Supply current, VDD plus IREF (uA)                 60.9                             70             bench, supply
 Supply peak, HYST_DIS high (uA)                    52.4        61.1                 70             CI, supply
-Start-up after a 10 us supply ramp (us)            14.7        14.7                 20             CI, powerup
+Start-up after a 10 us supply ramp (us)            14.8        14.8                 20             bench, powerup
 Phase margin of the core's three loops (deg)       75.2                             60             bench, loops
 Threshold settling after a code change (us)                    0.65                 1              bench, settle
 Threshold noise, code 63, 1 Hz to 10 MHz (uV rms)  298                                             model (.noise)
@@ -247,26 +250,54 @@ crossing, against the 1 us clock period.
 8. Start-up
 -----------
 
-TRIP is held low after power-up until lt_start has seen the bias form and
-its timer has run, and it stays low with no reference. With VDD on a 10 us
-ramp and the reference rising with it, the threshold is within 0.5 LSB of
-final and TRIP is right 14.7 us after VDD passes 90 % (powerup bench, worst
-at tt), and TRIP stays below 0.060 V where it must stay low.
+TRIP is held low while READY is low. READY rises 13 to 14.5 us after the
+last of three conditions has cleared, and falls at once when any of them
+returns:
 
-On slower ramps this does not hold. READY does not look at VDD or at the
-reference, so on a 200 us or 2 ms ramp it rises while the reference is still
-forming, and TRIP can go high with SENSE 20 mV below the final threshold
-(1.42 to 1.74 V on TRIP over the three corners, powerup bench and ``make
-powerup_slow``, schematic). A dip of VDD does not re-arm the hold either. A
-system must keep TRIP's consumer disabled until its own reference is valid,
-or use test mode only after a qualified start, until the supply
-qualification is built (note "Supply detector and slow supply ramps").
+- REF_OK is high. The block cannot tell by itself a reference that is still
+  rising with VDD from one that has formed (note "Supply detector and slow
+  supply ramps", section 6), so the chip's reference must raise REF_OK only
+  once it is within 1 % of its value.
+- The bias has formed (lt_start's detector det_b has fallen).
+- VDD is above the supply detector, a pfet diode in series with 200 kOhm of
+  res_high_po against a copy of IREF. It reads low below 1.365 V (ss_cold),
+  1.288 V (tt) and 1.224 V (ff_hot) and good again above 1.409, 1.343 and
+  1.286 V, 96 to 109 mV above the supply at which the threshold at code 63
+  leaves its value with the reference held (scratch deck, schematic with
+  lt_core extracted, note "Supply detector and slow supply ramps",
+  section 8). It adds 1.1 to 2.5 uA of supply current.
+
+With SENSE 20 mV above the final threshold, the threshold is within 0.5 LSB
+of final and TRIP is right after VDD passes 90 % within the times below.
+Where TRIP must stay low (SENSE 20 mV below the threshold or at it, in both
+dips and with IREF absent), TRIP stays below the level listed. The 10 us
+and 200 us ramps are the powerup bench, the 2 ms ramp ``make powerup_slow``
+(single runs of ``signoff sim``, schematic with lt_core extracted; the
+reference rises with VDD and forms at 90 % of the corner's supply).
+
+===================================  ==========  ==========  ==========
+Start-up                             tt          ss_cold     ff_hot
+===================================  ==========  ==========  ==========
+10 us ramp, codes 1 and 32 (us)      14.82       14.30       13.16
+200 us ramp, code 32 (us)            11.61       10.40       10.43
+2 ms ramp, code 32 (us)              2.12        1.21        1.53
+TRIP where it must stay low (V)      0.051       0.060       0.047
+TRIP, 2 ms ramp, must stay low (V)   0.024       0.043       0.012
+===================================  ==========  ==========  ==========
+
+A dip of VDD from full to 1.0 V for 10 us re-arms the hold, with the
+reference following VDD (REF_OK falls) and with it held (only the supply
+detector sees the dip): READY is below 0.4 mV over the dip's last 6 us at
+every corner, rises again once the hold has run, and TRIP stays low. After
+the return through 90 % the threshold and TRIP are settled within 1.3 to
+5.2 us on the 10 us ramp, and within 1.4 to 3.1 us in a held-reference dip
+30 us after the 2 ms ramp.
 
 9. Known risks
 --------------
 
-READY is not qualified by the supply or the reference, so a slow supply ramp
-or a supply dip can give a false TRIP (section 8).
+READY trusts REF_OK: a reference that raises it before it has formed lets
+the threshold be taken too early on a slow ramp (section 8).
 
 The keep-alive leg of the mirror is cancelled to about 0.8 LSB, which stays
 in every threshold as an offset and takes about 0.2 LSB of the whole-circuit

@@ -215,15 +215,23 @@ the CI run that the README names.
        VDD, READY rose at 142 us (VDD 1.28 V) and TRIP was high from 142 to
        176 us.
      - False trip
-     - Not built. A supply detector fed from IREF cannot qualify a
-       reference that rises with VDD, and a MOS threshold spreads by more
-       than the window (note "Supply detector and slow supply ramps"). The
-       plan is a reference-good input and a detector for dips.
-     - powerup bench with 10 us and 200 us ramps and a dip to 1.0 V (rows
-       powerup_hold, startup, dip_rearm), ``make powerup_slow`` for 2 ms
-     - Missed, in signoff/pending. TRIP reaches 1.59 V (tt), 1.42 V
-       (ss_cold) and 1.74 V (ff_hot) on the 200 us ramp and 1.58, 1.42 and
-       1.73 V on the 2 ms ramp (schematic).
+     - lt_start gains the input REF_OK from the chip's reference, high once
+       the reference is within 1 %, since a detector fed from IREF cannot
+       qualify a reference that rises with VDD (note "Supply detector and
+       slow supply ramps", section 6). A V_SG detector (pfet 1/4 diode and
+       200 kOhm against a copy of IREF, about 50 mV of hysteresis) catches
+       dips with the reference held. REF_OK low, the bias not formed or the
+       supply below the detector each empty the hold timer at once.
+     - powerup bench with 10 us and 200 us ramps, a dip to 1.0 V with the
+       reference following VDD and one with it held, and no reference (rows
+       powerup_hold, startup, dip_rearm); ``make powerup_slow`` for 2 ms;
+       planted fault start_detector_polarity
+     - Met at tt, ss_cold and ff_hot (single runs): TRIP at most 0.060 V
+       where it must stay low, 0.043 V on the 2 ms ramp; READY at most
+       0.2 mV over the dips' last 6 us; start-up at most 14.82 us. A copy
+       with the detector disabled fails the held-reference dip (TRIP
+       1.21 V). Before the fix TRIP reached 1.59 V (tt), 1.42 V (ss_cold)
+       and 1.74 V (ff_hot) on the 200 us ramp.
    * - R16
      - The fix held in view for the settling and gain-sigma rows gives about
        2.2 us by hand.
@@ -349,7 +357,7 @@ The changes below were made to the architecture after the first review. The firs
 two open the two bias loops to a bench and leave the circuit's function as it
 was. The first three were part of the second review. The last three come
 from its fixes and have not been through a review of their own, and the
-last three come from the third review's fixes (R16, R18, R24), which no
+last four come from the third review's fixes (R16, R18, R24, R15), which no
 review has read yet. They are listed below with their reason.
 
 .. list-table::
@@ -403,6 +411,12 @@ review has read yet. They are listed below with their reason.
        two flops.
      - R24: no search on a held TRIP.
      - ctrl_tb, search bench
+   * - The top level and lt_start gain the input REF_OK. lt_start holds a
+       supply detector with hysteresis, and REF_OK, the bias detector and
+       the supply detector each empty the hold timer.
+     - R15: a READY that never looked at VDD or the reference let TRIP go
+       high on slow ramps and missed dips.
+     - powerup bench, ``make powerup_slow``
 
 4. Drawn core
 -------------

@@ -63,9 +63,9 @@ def generator(run):
 {bench_include("iref.sp")}
 .option noopiter
 vdd   vdd 0 {run.vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 xbias vdd 0 iref iref vcn vbp vtail lt_bias
-xst   vdd 0 iref vtail ready lt_start
+xst   vdd 0 iref vtail refok ready lt_start
 {code_sources(0, run.vdd)}
 xcore vdd 0 iref vcn vbp d0 d1 d2 d3 d4 d5 x1 x1 vth rg rg lt_core
 vhold vth 0 dc {HOLD_V}
@@ -227,9 +227,9 @@ def noise(run, comparator_fit, vth=0.25):
 {bench_include("iref.sp")}
 .option noopiter
 vdd   vdd 0 dc {run.vdd} ac 1
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 xbias vdd 0 iref iref vcn vbp vtail lt_bias
-xst   vdd 0 iref vtail ready lt_start
+xst   vdd 0 iref vtail refok ready lt_start
 {code_sources(63, run.vdd)}
 xcore vdd 0 iref vcn vbp d0 d1 d2 d3 d4 d5 x1 x1 vth rg rg lt_core
 xrth  vth 0 lt_rth
@@ -318,7 +318,7 @@ def mirror_sigma(run, seed, full_scale, count=40):
 .include {ROOT / "cells" / "lt_mirror.spice"}
 .option noopiter
 vdd   vdd 0 {run.vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 xbias vdd 0 iref iref vcn vbp vtail lt_bias
 {devices}
 .control
@@ -367,7 +367,7 @@ echo "@ offset{i} $&mid{i}"
 {bench_include("iref.sp")}
 .option noopiter
 vdd   vdd 0 {run.vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 xbias vdd 0 iref iref vcn vbp vtail lt_bias
 vthr  thr 0 {vth}
 vthm  thr thm 0

@@ -28,8 +28,9 @@ search in test mode.
       +-----+-----+   READY +-----------------------------+        | 62.5 kOhm|
       | lt_start  |-------->|          lt_comp            |        +----------+
       | hold,     |         |  SENSE --> +   HYST_DIS     |----> TRIP  |
-      | injector  |         +-----------------------------+      lt_tmux --> ATB
-      +-----------+                                            ATB_EN --^
+      | injector, |         +-----------------------------+      lt_tmux --> ATB
+      | VDD det.  |<-- REF_OK                                  ATB_EN --^
+      +-----------+
 ```
 
 ## 2. Results
@@ -60,9 +61,9 @@ samples is given. The CI run of this revision is named in section 2.1.
 | Search result less own rising trip code, held codes | within +-1 code | +1 code | tt, 100 mV; every corner, 4 mV (own code -1) | search (b) |
 | Start while READY is low moves the code or raises done (project row) | 0 | 0 | tt, 0.1 to 0.4 V | search (b) |
 | Search time, start to done | <= 10 us | 8.0 us | every corner | search |
-| Supply current, VDD pin plus IREF | <= 70 uA | 57.8 uA | tt | supply (b) |
+| Supply current, VDD pin plus IREF | <= 70 uA | 60.9 uA | tt | supply (b) |
 | Whole circuit, trip points at codes 13, 32, 51 | <= 2 LSB | 1.63 LSB | ff_hot | trip (b) |
-| Start-up after a 10 us supply ramp, reference rising with VDD | <= 20 us | 14.7 us | tt | powerup |
+| Start-up after a 10 us supply ramp, reference rising with VDD | <= 20 us | 14.8 us | tt | powerup (b) |
 | Phase margin, replica-bias, mirror-input and dump rail loops | >= 60 deg | 75.2 deg | tt, dump rail loop, code 63 | loops (b) |
 | Controller bench failures | 0 | 0 | | ctrl_tb |
 | Controller outputs unknown after reset (Icarus) | 0 | 0 | | ctrl_reset |
@@ -73,7 +74,9 @@ samples is given. The CI run of this revision is named in section 2.1.
 | TRIP keeps its state across twelve code changes, SENSE 1 mV inside (project row) | 0 wrong | 0 wrong, excursion at most 0.46 mV at tt | every corner; 8 seeds at tt | glitch (b) |
 | Endpoint gain error | within +-0.3 % (project row) | +0.19 % | ff_hot | dnl (b) |
 | Gain sigma, 40 seeds | <= 0.6 % (project row) | 0.46 % over the first 26 seeds | ss_cold | dnl (b) |
-| TRIP during power-up where it must stay low, 10 us and 200 us ramps and a dip | <= 0.2 V (project row) | **1.74 V, missed** (0.060 V on the 10 us ramp) | ff_hot, 200 us ramp | powerup (b) |
+| TRIP during power-up where it must stay low, 10 us and 200 us ramps and two dips | <= 0.2 V (project row) | 0.060 V | ss_cold, 10 us ramp | powerup (b) |
+| READY over the last 6 us of a dip to 1.0 V, reference following or held | <= 0.2 V (project row) | 0.2 mV | ff_hot | powerup (b) |
+| TRIP where it must stay low on a 2 ms ramp | <= 0.2 V | 0.043 V | ss_cold | make powerup_slow |
 | Supply peak, HYST_DIS high, SENSE through the threshold | <= 70 uA (project row) | 61.1 uA | ff_hot | supply |
 | lt_start injector after start-up | <= 1 nA (project row) | 6e-11 nA | ff_hot | supply |
 | Ladder sizes under the charge-sheet law, DNL and INL | within the DNL and INL limits (project rows) | 0.000 LSB | | ladder_law |
@@ -94,11 +97,13 @@ current over all 64 codes from operating points at the three corners. Its
 layout is shown in doc/lt_core.png, drawn from the GDS by layout/plot_core.py.
 The corner crossings, run outside CI, are in doc/crossings.rst.
 
-Open, and listed in signoff/pending: the power-up rows (READY has no supply
-or reference qualification, so slow ramps and dips trip the part falsely,
-note "Supply detector and slow supply ramps"), the supply detector and its
-planted fault, the 2 ms ramp, the model yield (a stretch row, printed and
-gating nothing) and the start-up crossing at ff_rc_high.
+READY is qualified by the reference-good input REF_OK, the bias detector and
+a supply detector with hysteresis, and then held by a 13 to 14.5 us timer
+(note "Supply detector and slow supply ramps"). The 2 ms ramp runs outside
+CI as `make powerup_slow`.
+
+Open, and listed in signoff/pending: the model yield (a stretch row, printed
+and gating nothing) and the start-up crossing at ff_rc_high.
 
 ### 2.1 CI run
 

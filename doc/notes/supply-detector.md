@@ -144,3 +144,96 @@ V_GS type with hysteresis for dips only, whose trip point must lie between
 the threshold's floor (1.246 V at ss_cold) and 1.62 V less its hysteresis.
 That adds a pin to the block and a ready output to the bench reference, and
 it is not built.
+
+## 7. Reference-good input and a V_SG detector, hand estimate
+
+The block gains an input REF_OK, high once the chip's reference is within
+1 % of its value. READY's hold timer is emptied while REF_OK is low, while
+the bias has not formed (det_b) and while the supply detector reads low, and
+runs its 13 to 14.5 us once all three have cleared. The bench reference
+raises REF_OK through a kit buffer when its voltage passes 0.495 V, which is
+at 89.6 % of the corner's supply on a ramp. The supply detector only has to
+catch dips, so its falling trip point F must lie above the threshold's floor
+(section 4: 1.246 V ss_cold, 1.151 V tt, 1.08 V ff_hot) and its rising trip
+point below 1.62 V less the mismatch spread.
+
+The detector is a pfet_01v8 1/4 diode (xdp) from VDD in series with a
+res_high_po R to VSS. A second 1/4 pfet (xmp) copies its current I_R into the
+node o, against a unit copy at VG of width 6 (I_c, 0.5 uA at tt), and a unit
+of width 1.5 (0.125 uA) joins while the output reads low. VG is the IREF pin,
+held by the chip's reference, so I_c stays put in a dip whose reference holds.
+The trip point is F = V_SG(I_c) + I_c R. Because I_c is 0.5 V / R_ref scaled
+by a unit ratio and R is the same poly, I_c R is a fixed voltage K over the
+res corners, and only V_SG spreads.
+
+A scratch deck (build/scratch/vsg.sp, pfet diodes driven by ideal current
+sinks, schematic) gave V_SG of the 1/4 diode at 0.5 uA as 1.294 V (ss_cold),
+1.199 V (tt) and 1.109 V (ff_hot), and about 0.32 V/uA of slope at 0.5 uA.
+Its spread of 185 mV from ss_cold to ff_hot is close to the floor's 166 mV,
+which a 4/1 diode (230 mV) or an lvt diode (284 mV) do not match.
+
+The estimate with K = 0.1 V (R = 200 kOhm, two 0.35/100 segments) is listed
+below. The hysteresis is 0.125 uA across R plus the diode's slope, about
+0.125 uA x 520 kOhm = 65 mV.
+
+| Corner  | Floor   | F (falling) | Margin | Rising   | Below 1.62 V |
+|---------|---------|-------------|--------|----------|--------------|
+| ss_cold | 1.246 V | 1.394 V     | 148 mV | 1.459 V  | 161 mV       |
+| tt      | 1.151 V | 1.299 V     | 148 mV | 1.364 V  | 256 mV       |
+| ff_hot  | 1.080 V | 1.209 V     | 129 mV | 1.274 V  | 346 mV       |
+
+At full supply the branch carries about 1.9 uA (tt) to 2.5 uA (ff_hot), and
+xmp is held in triode by the 0.5 uA sink, so the detector adds about 2.5 to
+3 uA to the supply current.
+
+## 8. Attempt 3, REF_OK and the V_SG detector: the runs
+
+The circuit of section 7 was built into lt_start as estimated, with no change
+of size after the first run.
+
+A scratch deck (not committed) held the reference at 0.5 V (ref_hold=1) at
+code 63, ramped VDD to the corner's supply in 10 us, lowered it to 0.9 V over
+200 us and raised it again over 200 us. The detector's trip points are the
+supply at which its inverted output crosses VDD/2, and the floor is the
+supply at which the threshold leaves its value by 0.5 LSB (schematic, lt_core
+extracted, `signoff sim` at each corner).
+
+| Corner  | Floor   | F, estimate | F, run  | Margin  | Rising, estimate | Rising, run | Below 1.62 V |
+|---------|---------|-------------|---------|---------|------------------|-------------|--------------|
+| ss_cold | 1.269 V | 1.394 V     | 1.365 V | 96 mV   | 1.459 V          | 1.409 V     | 211 mV       |
+| tt      | 1.179 V | 1.299 V     | 1.288 V | 109 mV  | 1.364 V          | 1.343 V     | 277 mV       |
+| ff_hot  | 1.127 V | 1.209 V     | 1.224 V | 97 mV   | 1.274 V          | 1.286 V     | 334 mV       |
+
+The falling trip points lie within 30 mV of the estimate. The hysteresis is
+44 to 62 mV against about 65 mV by hand: the diode's slope at the smaller
+current is lower than its slope at 0.5 uA, which the estimate took. The
+floor at code 63 lies 20 to 47 mV above section 4's figure, which was taken
+at code 32, and the margin is still 96 mV or more at every corner. At full
+supply the branch carries 1.1 uA (ss_cold), 1.8 uA (tt) and 2.5 uA (ff_hot),
+from its node dg (0.22, 0.37 and 0.50 V across 200 kOhm).
+
+The powerup bench gained a second dip with the reference held (ref_hold=1),
+so that REF_OK stays high and only the detector sees the dip, and its READY
+figure is now the highest READY level over the last 6 us of either dip (the
+lowest level was -10 mV from the inverter's undershoot at the dip's edge,
+which the bench's sentinel took for a missing measurement). With the circuit
+above, all its cases hold at tt, ss_cold and ff_hot (schematic, lt_core
+extracted, `signoff sim signoff/laddertrip.toml powerup --corner C`):
+
+| Figure                                    | tt       | ss_cold  | ff_hot   |
+|-------------------------------------------|----------|----------|----------|
+| start-up, worst case, after 90 % VDD      | 14.82 us | 14.30 us | 13.16 us |
+| highest TRIP where it must stay low       | 0.051 V  | 0.060 V  | 0.047 V  |
+| highest READY in the dips' last 6 us      | 0.10 mV  | 0.19 mV  | 0.20 mV  |
+| 200 us ramp, SENSE 20 mV below: TRIP peak | 33 mV    | 44 mV    | 26 mV    |
+
+On the 200 us ramp the threshold has settled 0.3 to 0.7 us before VDD passes
+90 %, and READY follows REF_OK by the hold time.
+
+Two copies of the project, each with lt_start changed, were run at tt as
+cases that must fail. With the timer's discharge by the detector taken from
+its output o in place of the inverted vbad (the planted fault
+start_detector_polarity), READY never rises and the bench prints no figure.
+With that discharge device's gate tied to VSS, so that the detector does
+nothing, the held-reference dip leaves READY at 1.0 V and TRIP reaches
+1.21 V, and powerup_hold and dip_rearm fail.
