@@ -68,8 +68,11 @@ xloadr ready vdd bench_load
 set num_threads=1
 set ok = 1
 let half = vdd_c/2
-let from = floor(change_c/100)
-let to = change_c - 100*from
+* change_c is rounded first: ngspice 45 reads a parameter of 201 as
+* 201 - 3e-14, which would make the new code 0.
+let whole = floor(change_c + 0.5)
+let from = floor(whole/100)
+let to = whole - 100*from
 let up = 1
 if to < from
   let up = 0

@@ -14,7 +14,8 @@ settle bench: threshold settling and TRIP's decision after code changes
 .csparam vdd_c={vdd}
 
 * A run holds one case when change (settling) or code (decision) is given,
-* and every case when both stay 0.
+* and every case when both stay 0. The parameters are compared within 0.5,
+* because a .csparam of 201 did not compare equal to 201 in ngspice 45.
 .param change=0 code=0
 .csparam change_c={change}
 .csparam code_c={code}
@@ -79,7 +80,7 @@ let ran_zero = 0
 
 * Each change is written as 100 x from + to
 foreach change 1 4 8 32 63 6300 3132 3231 800 100 102 201
-  if code_c = 0 and (change_c = 0 or change_c = $change)
+  if code_c < 0.5 and (change_c < 0.5 or abs(change_c - $change) < 0.5)
     let ran_settle = 1
     let from = floor($change/100)
     let to = $change - 100*from
@@ -125,7 +126,7 @@ end
 * those changes, and the change from 0 is printed on its own.
 
 foreach c 1 2 8
-  if change_c = 0 and (code_c = 0 or code_c = $c)
+  if change_c < 0.5 and (code_c < 0.5 or abs(code_c - $c) < 0.5)
     let ran_decide = 1
     let ran_zero = 1
     alterparam k0=$c
@@ -231,7 +232,7 @@ end
 * point, so TRIP is high before the change at 10 us and must fall.
 
 foreach c 3 6 12
-  if change_c = 0 and (code_c = 0 or code_c = $c)
+  if change_c < 0.5 and (code_c < 0.5 or abs(code_c - $c) < 0.5)
     let ran_decide = 1
     alterparam k0=$c
     alterparam k1=$c

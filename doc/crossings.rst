@@ -122,3 +122,18 @@ The commands were:
    signoff sim crossings/crossings.toml dnl --corner ff_rc_high --samples 0 -j 1
    signoff sim crossings/crossings.toml powerup --corner ff_rc_high --samples 0 -j 1
    signoff sim crossings/crossings.toml trip --corner ff_rc_high --samples 0 -j 1
+
+4. Start-up with REF_OK and the supply detector
+-----------------------------------------------
+
+After lt_start gained REF_OK and the supply detector, the powerup bench was
+run once more at ff_rc_high (lt_core extracted, samples 0, ``signoff sim
+crossings/crossings.toml powerup --corner ff_rc_high --samples 0 -j 1``).
+Start-up takes 20.61 us and still misses its row. The run separates the two
+causes of section 2: the threshold has settled 9.6 us after VDD passes
+90 %, and TRIP rises with READY 20.6 us after REF_OK, so the hold timer sets
+it. Its charge current is a VTAIL copy, which falls with the reference
+current at high resistance, into MIM capacitors at their high corner. The
+200 us ramp gives 18.0 us, TRIP stays below 0.048 V where it must stay low,
+and READY falls in both dips. The row stays in signoff/pending
+(crossing_startup).

@@ -22,7 +22,7 @@ OVERDRIVES  = [0.002, 0.005, 0.010, 0.030]
 
 
 def kit_cells():
-    """The kit's buffer and inverter that the bench pins use, from the PDK."""
+    """The kit's buffer and inverter that the bench pins and the reference's good flag use, from the PDK."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not library.is_file():
         raise SpiceError(f"{library}: missing")
@@ -61,6 +61,7 @@ def generator(run):
             steps.append(f"alter vhold dc = {volts}\nop\necho \"@ sweep{code}_{volts:g} $&i(vhold)\"")
     deck = f"""{run.preamble("model generator: bias and drawn core with VTH held")}
 {bench_include("iref.sp")}
+{kit_cells()}
 .option noopiter
 vdd   vdd 0 {run.vdd}
 xiref vdd iref refok bench_iref
@@ -117,7 +118,7 @@ COMPARATOR_BENCH = """{preamble}
 .param vth=0.25 start=0.23 rate=10k dir=1 step_to=0 stepped=0
 .option noopiter
 vdd    vdd   0     {vdd}
-xiref  vdd   iref  bench_iref
+xiref  vdd   iref  refok bench_iref
 xbias  vdd   0     iref iref vcn vbp vtail lt_bias
 * threshold node: lt_rth driven by a copy of vth across a second lt_rth
 vthr   thr   0     {{vth}}
@@ -225,6 +226,7 @@ def noise(run, comparator_fit, vth=0.25):
     offset = comparator_fit.offset(vth)
     deck = f"""{run.preamble("model noise: threshold and comparator input")}
 {bench_include("iref.sp")}
+{kit_cells()}
 .option noopiter
 vdd   vdd 0 dc {run.vdd} ac 1
 xiref vdd iref refok bench_iref
@@ -314,6 +316,7 @@ def mirror_sigma(run, seed, full_scale, count=40):
     prints = "\n".join(f"echo \"@ mirror{i} $&i(vo{i})\"" for i in range(count))
     deck = f"""{run.preamble("yield mirrors: ratio at full scale", mismatch_seed=seed)}
 {bench_include("iref.sp")}
+{kit_cells()}
 .include {ROOT / "cells" / "lt_ladder.spice"}
 .include {ROOT / "cells" / "lt_mirror.spice"}
 .option noopiter

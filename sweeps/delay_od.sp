@@ -22,7 +22,7 @@ delay_od  lt_comp delay against overdrive
 * 62.5 kOhm and 0.5 pF.
 
 vdd    vdd   0     {vdd}
-xiref  vdd   iref  bench_iref
+xiref  vdd   iref  refok bench_iref
 xbias  vdd   0     iref iref vcn vbp vtail lt_bias
 
 vthr   thr   0     {vth}

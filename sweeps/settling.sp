@@ -16,7 +16,7 @@ settling  threshold and TRIP after one normal-mode code change
 .csparam to_c={to}
 
 vdd   vdd 0 {vdd}
-xiref vdd iref bench_iref
+xiref vdd iref refok bench_iref
 
 * ------------------------------------------------------------------------------
 * Code pins
@@ -51,7 +51,7 @@ xhy vdd hyst vdd bench_drive
 xab 0 atben vdd bench_drive
 ratb atb 0 10Meg
 
-xdut vdd 0 iref sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
+xdut vdd 0 iref refok sense d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload trip vdd bench_load
 xloadr ready vdd bench_load
 

@@ -67,7 +67,7 @@ xt   rt g n6 sweep_unit k={kt}
 * sets the inversion level.
 
 vdd   vdd 0 {vdd}
-xiref vdd vg bench_iref
+xiref vdd vg refok bench_iref
 xrep  vg vg vg vg vg vg vg vg p2 p3 p4 p5 p6 sweep_ladder
 
 * ------------------------------------------------------------------------------

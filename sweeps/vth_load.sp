@@ -19,7 +19,7 @@ vth_load  capacitance of the mirror output at VTH
 * the source at DC.
 
 vdd    vdd   0     {vdd}
-xiref  vdd   iref  bench_iref
+xiref  vdd   iref  refok bench_iref
 xbias  vdd   0     iref iref vcn vbp vtail lt_bias
 cw_vg  iref  0     60f
 cw_vcn vcn   0     20f

@@ -236,3 +236,18 @@ with excursions of 0.46 mV at most (21 to 42) and 0.44 mV on 42 to 21, and
 the eight seeds on 62 to 61 gave 0.18 to 0.20 mV. The loops bench at tt gave
 a least phase margin of 75.2 deg (dump rail loop, code 63). The other
 corners of the merged core come from the CI run that the README names.
+
+## Bench failure: the change 201 ran as 2 to 0
+
+ngspice 45 reads a parameter given as 201 as 201 - 2.8e-14 (a scratch deck
+printed the difference; 1615 came out 2.3e-13 high, the other changes
+exact). The glitch bench split the change with floor(), so the new code was
+floor(0.99999...) = 0, and every earlier run of its change 201 held the
+change from 2 to 0 in place of 2 to 1. The settle bench, split into one case
+a run, likewise refused its change 201 as selecting no case. Both benches now
+round the parameter before they use it. The glitch bench at tt with
+change=201 now prints "change 2 to 1": trip point 19.25 mV, SENSE
+18.25 mV, excursion 0.013 mV, TRIP stays low, and the eight seeds of the
+mismatch row hold (schematic with lt_core extracted, `signoff sim
+signoff/laddertrip.toml glitch --corner tt --at change=201`). The other
+corners run in CI.
