@@ -37,22 +37,30 @@ xinj VDD     det_a   VG   VSS sky130_fd_pr__nfet_01v8     w=4      l=1      ad=1
 * ------------------------------------------------------------------------------
 * Supply detector
 * ------------------------------------------------------------------------------
-* A 1/4 diode in series with 200 kOhm copies its current into o against a VG
-* unit of width 6, so the supply reads low below V_SG + 0.1 V at 0.5 uA:
-* 1.365 V (ss_cold), 1.288 V (tt) and 1.224 V (ff_hot) in a run with the
-* reference held, 96 mV or more above the supply at which the threshold at
-* code 63 leaves its value. The 1/4 diode's V_SG spreads over the corners as
-* that floor does. I_c R is a ratio of poly resistors, so only V_SG moves
-* with the corner. The width 1.5 unit joins while the supply reads low, for
-* 44 to 62 mV of hysteresis.
+* A 1/4 diode in series with 800 kOhm copies its current into o against a VG
+* unit of width 3 (0.25 uA at tt), so the supply reads low below V_SG + 0.2 V
+* at that current: 1.361 V (ss_cold), 1.281 V (tt) and 1.213 V (ff_hot) in a
+* run with the reference held, 86 mV or more above the supply at which the
+* threshold at code 63 leaves its value. The 1/4 diode's V_SG spreads over
+* the corners as that floor does. I_c R is a ratio of poly resistors, so only
+* V_SG moves with the corner. The width 0.75 unit joins while the supply reads
+* low, for 52 to 85 mV of hysteresis. The large R keeps the branch at 0.4 to
+* 1.0 uA at full supply (0.6 to 1.3 uA with the copy), which the supply peak
+* at ff_hot needs.
 
 xdp  dg      dg      VDD  VDD sky130_fd_pr__pfet_01v8     w=1      l=4      ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrd1 dg      rd1     VSS      sky130_fd_pr__res_high_po   w=0.35   l=100
-xrd2 rd1     VSS     VSS      sky130_fd_pr__res_high_po   w=0.35   l=100
+xrd2 rd1     rd2     VSS      sky130_fd_pr__res_high_po   w=0.35   l=100
+xrd3 rd2     rd3     VSS      sky130_fd_pr__res_high_po   w=0.35   l=100
+xrd4 rd3     rd4     VSS      sky130_fd_pr__res_high_po   w=0.35   l=100
+xrd5 rd4     rd5     VSS      sky130_fd_pr__res_high_po   w=0.35   l=100
+xrd6 rd5     rd6     VSS      sky130_fd_pr__res_high_po   w=0.35   l=100
+xrd7 rd6     rd7     VSS      sky130_fd_pr__res_high_po   w=0.35   l=100
+xrd8 rd7     VSS     VSS      sky130_fd_pr__res_high_po   w=0.35   l=100
 xmp  o       dg      VDD  VDD sky130_fd_pr__pfet_01v8     w=1      l=4      ad=0.29  as=0.29  pd=2.58  ps=2.58
-xcs  o       VG      VSS  VSS lt_start_unit               w=6
+xcs  o       VG      VSS  VSS lt_start_unit               w=3
 xhs  o       vbad    hs   VSS sky130_fd_pr__nfet_01v8     w=0.42   l=0.5    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xhu  hs      VG      VSS  VSS lt_start_unit               w=1.5
+xhu  hs      VG      VSS  VSS lt_start_unit               w=0.75
 
 xv1p vbad    o       VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=1      ad=0.12  as=0.12  pd=1.42  ps=1.42
 xv1n vbad    o       VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=1      ad=0.12  as=0.12  pd=1.42  ps=1.42

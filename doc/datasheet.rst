@@ -112,8 +112,8 @@ Delay at 10 mV overdrive, rise / fall (ns)         113 / 109   119 / 115        
 Whole-circuit trip point error (LSB)                           1.63                 2              bench, trip
 Search result less rising trip code (codes)        0 or +1     +1                   +-1            CI, search
 Search time, start to done (us)                    8.0         8.0                  10             CI, search
-Supply current, VDD plus IREF (uA)                 60.9                             70             bench, supply
-Supply peak, HYST_DIS high (uA)                    52.4        61.1                 70             CI, supply
+Supply current, VDD plus IREF (uA)                 59.5                             70             bench, supply
+Supply peak, HYST_DIS high (uA)                    58.1        67.9                 70             bench, supply
 Start-up after a 10 us supply ramp (us)            14.8        14.8                 20             bench, powerup
 Phase margin of the core's three loops (deg)       75.2                             60             bench, loops
 Threshold settling after a code change (us)                    0.65                 1              bench, settle
@@ -259,13 +259,14 @@ returns:
   supply ramps", section 6), so the chip's reference must raise REF_OK only
   once it is within 1 % of its value.
 - The bias has formed (lt_start's detector det_b has fallen).
-- VDD is above the supply detector, a pfet diode in series with 200 kOhm of
-  res_high_po against a copy of IREF. It reads low below 1.365 V (ss_cold),
-  1.288 V (tt) and 1.224 V (ff_hot) and good again above 1.409, 1.343 and
-  1.286 V, 96 to 109 mV above the supply at which the threshold at code 63
+- VDD is above the supply detector, a pfet diode in series with 800 kOhm of
+  res_high_po against a copy of IREF. It reads low below 1.361 V (ss_cold),
+  1.281 V (tt) and 1.213 V (ff_hot) and good again above 1.413, 1.350 and
+  1.298 V, 86 to 102 mV above the supply at which the threshold at code 63
   leaves its value with the reference held (scratch deck, schematic with
   lt_core extracted, note "Supply detector and slow supply ramps",
-  section 8). It adds 1.1 to 2.5 uA of supply current.
+  section 10). It takes 0.60 uA (ss_cold), 0.92 uA (tt) and 1.29 uA
+  (ff_hot) of supply current.
 
 With SENSE 20 mV above the final threshold, the threshold is within 0.5 LSB
 of final and TRIP is right after VDD passes 90 % within the times below.
@@ -278,19 +279,19 @@ reference rises with VDD and forms at 90 % of the corner's supply).
 ===================================  ==========  ==========  ==========
 Start-up                             tt          ss_cold     ff_hot
 ===================================  ==========  ==========  ==========
-10 us ramp, codes 1 and 32 (us)      14.82       14.30       13.16
-200 us ramp, code 32 (us)            11.61       10.40       10.43
-2 ms ramp, code 32 (us)              2.12        1.21        1.53
+10 us ramp, codes 1 and 32 (us)      14.81       14.31       13.16
+200 us ramp, code 32 (us)            11.57       9.99        10.84
+2 ms ramp, code 32 (us)              1.87        0.29        2.16
 TRIP where it must stay low (V)      0.051       0.060       0.047
 TRIP, 2 ms ramp, must stay low (V)   0.024       0.043       0.012
 ===================================  ==========  ==========  ==========
 
 A dip of VDD from full to 1.0 V for 10 us re-arms the hold, with the
 reference following VDD (REF_OK falls) and with it held (only the supply
-detector sees the dip): READY is below 0.4 mV over the dip's last 6 us at
+detector sees the dip): READY is below 5.3 mV over the dip's last 6 us at
 every corner, rises again once the hold has run, and TRIP stays low. After
 the return through 90 % the threshold and TRIP are settled within 1.3 to
-5.2 us on the 10 us ramp, and within 1.4 to 3.1 us in a held-reference dip
+5.2 us on the 10 us ramp, and within 1.4 to 3.5 us in a held-reference dip
 30 us after the 2 ms ramp.
 
 9. Known risks

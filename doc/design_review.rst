@@ -219,7 +219,7 @@ the CI run that the README names.
        the reference is within 1 %, since a detector fed from IREF cannot
        qualify a reference that rises with VDD (note "Supply detector and
        slow supply ramps", section 6). A V_SG detector (pfet 1/4 diode and
-       200 kOhm against a copy of IREF, about 50 mV of hysteresis) catches
+       800 kOhm against a copy of IREF, 52 to 85 mV of hysteresis) catches
        dips with the reference held. REF_OK low, the bias not formed or the
        supply below the detector each empty the hold timer at once.
      - powerup bench with 10 us and 200 us ramps, a dip to 1.0 V with the
@@ -228,7 +228,7 @@ the CI run that the README names.
        planted fault start_detector_polarity
      - Met at tt, ss_cold and ff_hot (single runs): TRIP at most 0.060 V
        where it must stay low, 0.043 V on the 2 ms ramp; READY at most
-       0.2 mV over the dips' last 6 us; start-up at most 14.82 us. A copy
+       5.3 mV over the dips' last 6 us; start-up at most 14.81 us. A copy
        with the detector disabled fails the held-reference dip (TRIP
        1.21 V). Before the fix TRIP reached 1.59 V (tt), 1.42 V (ss_cold)
        and 1.74 V (ff_hot) on the 200 us ramp.

@@ -61,7 +61,7 @@ samples is given. The CI run of this revision is named in section 2.1.
 | Search result less own rising trip code, held codes | within +-1 code | +1 code | tt, 100 mV; every corner, 4 mV (own code -1) | search (b) |
 | Start while READY is low moves the code or raises done (project row) | 0 | 0 | tt, 0.1 to 0.4 V | search (b) |
 | Search time, start to done | <= 10 us | 8.0 us | every corner | search |
-| Supply current, VDD pin plus IREF | <= 70 uA | 60.9 uA | tt | supply (b) |
+| Supply current, VDD pin plus IREF | <= 70 uA | 59.5 uA | tt | supply (b) |
 | Whole circuit, trip points at codes 13, 32, 51 | <= 2 LSB | 1.63 LSB | ff_hot | trip (b) |
 | Start-up after a 10 us supply ramp, reference rising with VDD | <= 20 us | 14.8 us | tt | powerup (b) |
 | Phase margin, replica-bias, mirror-input and dump rail loops | >= 60 deg | 75.2 deg | tt, dump rail loop, code 63 | loops (b) |
@@ -75,9 +75,9 @@ samples is given. The CI run of this revision is named in section 2.1.
 | Endpoint gain error | within +-0.3 % (project row) | +0.19 % | ff_hot | dnl (b) |
 | Gain sigma, 40 seeds | <= 0.6 % (project row) | 0.46 % over the first 26 seeds | ss_cold | dnl (b) |
 | TRIP during power-up where it must stay low, 10 us and 200 us ramps and two dips | <= 0.2 V (project row) | 0.060 V | ss_cold, 10 us ramp | powerup (b) |
-| READY over the last 6 us of a dip to 1.0 V, reference following or held | <= 0.2 V (project row) | 0.2 mV | ff_hot | powerup (b) |
+| READY over the last 6 us of a dip to 1.0 V, reference following or held | <= 0.2 V (project row) | 5.3 mV | ff_hot | powerup (b) |
 | TRIP where it must stay low on a 2 ms ramp | <= 0.2 V | 0.043 V | ss_cold | make powerup_slow |
-| Supply peak, HYST_DIS high, SENSE through the threshold | <= 70 uA (project row) | 61.1 uA | ff_hot | supply |
+| Supply peak, HYST_DIS high, SENSE through the threshold | <= 70 uA (project row) | 67.9 uA | ff_hot | supply (b) |
 | lt_start injector after start-up | <= 1 nA (project row) | 6e-11 nA | ff_hot | supply |
 | Ladder sizes under the charge-sheet law, DNL and INL | within the DNL and INL limits (project rows) | 0.000 LSB | | ladder_law |
 | Model less transistor rising trip voltage, 64 codes | <= 2 mV | 0.43 mV | ff_hot | model |

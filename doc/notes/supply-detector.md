@@ -237,3 +237,68 @@ start_detector_polarity), READY never rises and the bench prints no figure.
 With that discharge device's gate tied to VSS, so that the detector does
 nothing, the held-reference dip leaves READY at 1.0 V and TRIP reaches
 1.21 V, and powerup_hold and dip_rearm fail.
+
+## 9. Supply current at ff_hot, and attempt 4 by hand
+
+The supply bench at ff_hot (`signoff sim signoff/laddertrip.toml supply
+--corner ff_hot`, lt_core extracted) gave a sweep peak of 69.92 uA against
+the project row's 70 uA, and a copy of the bench that printed the device
+currents gave 2.75 uA in the diode branch and 0.57 uA in xmp, 3.32 uA for the
+detector. The peak was 61.1 uA at ff_hot in the CI run before the mirror
+and rail amplifier changes, which took about 5.5 uA of the margin, and the
+detector took most of the rest.
+
+The branch current at full supply is (VDD - V_SG) / R, so a larger R with a
+smaller sink keeps the trip point and cuts the current. A scratch deck
+(pfet 1/4 diodes on ideal sinks, schematic) gave V_SG as below, and
+0.35/100 res_high_po segments of 100.5 kOhm (tt), 107.5 kOhm (ss_cold) and
+91.6 kOhm (ff_hot).
+
+| Corner  | 0.1 uA  | 0.25 uA | 0.5 uA  | 1 uA    |
+|---------|---------|---------|---------|---------|
+| ss_cold | 1.156 V | 1.224 V | 1.294 V | 1.391 V |
+| tt      | 1.042 V | 1.120 V | 1.199 V | 1.305 V |
+| ff_hot  | 0.939 V | 1.025 V | 1.109 V | 1.223 V |
+
+Estimate for a sink of width 3 (I_c 0.25 uA at tt) and eight segments
+(R = 800 kOhm, K = I_c R = 0.2 V), hysteresis unit of width 0.75
+(0.0625 uA across R and the diode's 1/gm, about 70 mV):
+
+| Corner  | F = V_SG + K | Floor, code 63 | Margin | Rising  | Below 1.62 V |
+|---------|--------------|----------------|--------|---------|--------------|
+| ss_cold | 1.424 V      | 1.269 V        | 155 mV | 1.494 V | 126 mV       |
+| tt      | 1.320 V      | 1.179 V        | 141 mV | 1.390 V | 230 mV       |
+| ff_hot  | 1.225 V      | 1.127 V        | 98 mV  | 1.295 V | 325 mV       |
+
+The run of section 8 came out 29 mV under the estimate at ss_cold, 11 mV
+under at tt and 15 mV over at ff_hot; with the same deviations the margins
+stay above 110 mV. At full supply the branch carries (1.98 - 1.23) V /
+733 kOhm = 1.0 uA at ff_hot and xmp the sink's 0.28 uA, so the detector
+should take about 1.3 uA in place of 3.3 uA, and the sweep peak at ff_hot
+should fall to about 67.9 uA.
+
+## 10. Attempt 4: the runs
+
+With xcs of width 3, xhu of width 0.75 and eight segments, the scratch deck
+of section 8 gave the trip points below (schematic, lt_core extracted).
+
+| Corner  | Floor   | F, estimate | F, run  | Margin | Rising, run | Hysteresis | Below 1.62 V |
+|---------|---------|-------------|---------|--------|-------------|------------|--------------|
+| ss_cold | 1.268 V | 1.424 V     | 1.361 V | 92 mV  | 1.413 V     | 52 mV      | 207 mV       |
+| tt      | 1.179 V | 1.320 V     | 1.281 V | 102 mV | 1.350 V     | 69 mV      | 270 mV       |
+| ff_hot  | 1.127 V | 1.225 V     | 1.213 V | 86 mV  | 1.298 V     | 85 mV      | 332 mV       |
+
+The falling trip points came out 63 mV (ss_cold), 39 mV (tt) and 12 mV
+(ff_hot) under the estimate, a larger error than in attempt 3 at the cold
+corner: at 0.25 uA the diode sits nearer weak inversion, where the copy's
+drain voltage and the sink's own ratio move I_c more than at 0.5 uA. The
+margins above the floor stay at 86 mV or more, some 30 sigma of the two
+1/4 pfets' threshold mismatch. The debug copy of the supply bench gave the
+detector's currents at full supply as 0.41 + 0.19 uA (ss_cold), 0.69 +
+0.22 uA (tt) and 1.03 + 0.26 uA (ff_hot), in line with the estimate of
+1.3 uA at ff_hot. The supply bench gave a sweep peak of 67.89 uA at ff_hot
+(estimate 67.9 uA) and a supply current of 59.53 uA at tt.
+
+The powerup bench held at tt, ss_cold and ff_hot with the same figures as in
+section 8 to within 0.02 us and 1 mV, except READY over the held-reference
+dip's last 6 us at ff_hot, now 5.3 mV.
