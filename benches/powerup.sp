@@ -78,6 +78,7 @@ let false_max = 0
 let vth_above = 0
 let dip_low = -100
 set ok = 1
+set ok_dip = 1
 
 if slow_c > 0
   compose codes values 32 32 32 32
@@ -148,15 +149,20 @@ while run < length(codes)
     end
   end
 
-  * TRIP must end on its side. A case that is never wrong settles at 0.
-  if wrong[last] > 0
-    echo "error: code $&code_now, case $&kind, ramp $&ramp_s s: TRIP ends on the wrong side"
-    set ok = 0
-  end
+  * TRIP must end on its side. A case that is never wrong settles at 0. A
+  * case still wrong at the end of the run is taken as settled at the end,
+  * a lower bound at least 30 us after 90 % VDD, so its start-up figure fails
+  * the 20 us row; a case that must stay low and ends high also lifts
+  * hold_trip_max_v above VDD/2.
   let t_trip = 0
   if vecmax(wrong) > 0
     let t_trip = -1
-    meas tran t_trip when wrong=0.5 fall=LAST
+    if wrong[last] > 0
+      let t_trip = tstop
+      echo "code $&code_now, case $&kind, ramp $&ramp_s s: TRIP still on the wrong side at the end of the run"
+    else
+      meas tran t_trip when wrong=0.5 fall=LAST
+    end
   end
 
   * last rise through 90 % VDD, after the dip where there is one
@@ -189,16 +195,16 @@ while run < length(codes)
     meas tran ready_before find v(ready) at=$&tdip_s
     meas tran ready_in max v(ready) from=$&t_in to=$&t_dip_end
     if ready_before < 0.5*vdd_final
-      echo "error: dip $&dip: READY not high before the dip"
-      set ok = 0
+      echo "dip $&dip: READY not high before the dip, so no dip figure"
+      set ok_dip = 0
     end
     if ready_in < -10
-      echo "error: dip $&dip: READY not measured in the dip"
-      set ok = 0
+      echo "dip $&dip: READY not measured in the dip, so no dip figure"
+      set ok_dip = 0
     end
     if v(ready)[last] < 0.5*vdd_final
-      echo "error: dip $&dip: READY low at the end"
-      set ok = 0
+      echo "dip $&dip: READY low at the end, so no dip figure"
+      set ok_dip = 0
     end
     if ready_in > dip_low
       let dip_low = ready_in
@@ -237,8 +243,7 @@ if slow_c = 0
   let noref_last = v(trip)[length(v(trip)) - 1]
   echo "no reference: TRIP at most $&noref_max V, $&noref_last V at the end"
   if noref_last > 0.5*v(vdd)[length(v(vdd)) - 1]
-    echo "error: no reference: TRIP ends high"
-    set ok = 0
+    echo "no reference: TRIP ends high, which hold_trip_max_v carries"
   end
   if noref_max > false_max
     let false_max = noref_max
@@ -249,7 +254,9 @@ end
 if $ok = 1
   echo "settle_us = $&worst"
   echo "hold_trip_max_v = $&false_max"
-  echo "dip_ready_max_v = $&dip_low"
+  if $ok_dip = 1
+    echo "dip_ready_max_v = $&dip_low"
+  end
 end
 .endc
 .end

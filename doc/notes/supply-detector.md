@@ -302,3 +302,17 @@ detector's currents at full supply as 0.41 + 0.19 uA (ss_cold), 0.69 +
 The powerup bench held at tt, ss_cold and ff_hot with the same figures as in
 section 8 to within 0.02 us and 1 mV, except READY over the held-reference
 dip's last 6 us at ff_hot, now 5.3 mV.
+
+## 11. The planted fault in the first CI run
+
+The first `.ci/run` with the detector (clean clone, 25.6 minutes to this
+point) met all 45 spec items, and failed the faults check: with
+start_detector_polarity READY never rose, the powerup bench printed errors
+and no figure, and a row with no value does not count as a row that went
+from pass to fail. The bench now takes a case whose TRIP is still wrong at
+the end of the run as settled at the end, a lower bound of at least 30 us
+after 90 % VDD that fails the start-up row, and withholds only the dip
+figure when READY is not high before a dip. With the fault applied to a
+copy, the bench at tt now gives a start-up of 50 us (missed) and no dip
+figure, and without it 14.81 us as before. The fault is listed against the
+startup row.
