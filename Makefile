@@ -197,9 +197,9 @@ crossings: build
 
 POWERUP_DIR := $(BUILD)/powerup_slow
 
-# The powerup bench's three cases at code 32 on a 2 ms ramp, one corner after
-# the other. Every corner is run and its table kept before the status is
-# returned.
+# The powerup bench's three cases at code 32 on a 2 ms ramp and its
+# held-reference dip 30 us after that ramp, one corner after the other. Every
+# corner is run and its table kept before the status is returned.
 powerup_slow: build
 	@rm -rf $(POWERUP_DIR); status=0; \
 	for corner in tt ss_cold ff_hot; do \

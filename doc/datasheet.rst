@@ -90,36 +90,36 @@ ATB load                30 pF, 10 MOhm      (test only)
 
 The table below gives the typical value (tt) and the worst value over the
 three corners, bench parameters and signoff's fixed mismatch seeds, with
-lt_core extracted. Rows whose source reads "bench" come from single runs of
-``signoff sim`` on the present circuit (notes "Mirror gate line with a
-cancelled keep-alive", "False trip on a code change" and "Comparator
-benches without the mirror's output"), the others from the CI run before
-the mirror and rail amplifier changes. Every threshold figure is
-untrimmed.
+lt_core extracted and the other cells on the schematic. "CI" is the run of
+this revision that the README names (section 2.1); the other sources are
+named in the table. Every threshold figure is untrimmed.
 
 =================================================  ==========  ===================  =============  ===================
 Characteristic                                     Typical     Worst                Limit          Source
 =================================================  ==========  ===================  =============  ===================
-DNL (LSB)                                          +0.135      -0.073 to +0.135     +-0.5          CI, dnl
-DNL, 40 seeds at ss_cold (LSB)                                 -0.232 to +0.140     +-0.5          CI, dnl
-INL after endpoint fit (LSB)                       +-0.072     -0.072 to +0.129     +-1            CI, dnl
-Endpoint gain error (%)                                        +0.19                +-0.3          bench, dnl
-Gain sigma, seeds at ss_cold (%)                               0.46 (26 seeds)      0.6            bench, dnl
-Comparator offset sigma (mV)                                   1.93                 4              CI, comp
-Hysteresis, HYST_DIS low (mV)                      10.4        9.3 to 10.9          4 to 20        curves; CI, comp
-Hysteresis, HYST_DIS high (mV)                                 0.38                 1              CI, comp
-Delay at 10 mV overdrive, rise / fall (ns)         113 / 109   119 / 115            250            bench, delay
-Whole-circuit trip point error (LSB)                           1.63                 2              bench, trip
-Search result less rising trip code (codes)        0 or +1     +1                   +-1            CI, search
+DNL (LSB)                                          -0.052 to   -0.106 to +0.113     +-0.5          CI, dnl
+                                                   +0.113
+DNL, 40 seeds at ss_cold (LSB)                                 -0.187 to +0.141     +-0.5          CI, dnl
+INL after endpoint fit (LSB)                       -0.138 to   -0.182 to +0.027     +-1            CI, dnl
+                                                   +0.022
+Endpoint gain error (%)                            +0.15       +0.20                +-0.3          CI, dnl
+Gain sigma, 40 seeds at ss_cold (%)                            0.50                 0.6            CI, dnl
+Comparator offset sigma (mV)                                   1.65                 4              CI, comp
+Hysteresis, HYST_DIS low (mV)                      10.4        9.3 to 10.9          4 to 20        CI, comp
+Hysteresis, HYST_DIS high (mV)                     0.37        0.38                 1              CI, comp
+Delay at 10 mV overdrive, rise / fall (ns)         113 / 108   119 / 115            250            CI, delay
+Whole-circuit trip point error (LSB)               1.63        1.64                 2              CI, trip
+Search result less rising trip code (codes)        +1          +1                   +-1            CI, search
 Search time, start to done (us)                    8.0         8.0                  10             CI, search
-Supply current, VDD plus IREF (uA)                 59.5                             70             bench, supply
-Supply peak, HYST_DIS high (uA)                    58.1        67.9                 70             bench, supply
-Start-up after a 10 us supply ramp (us)            14.8        14.8                 20             bench, powerup
-Phase margin of the core's three loops (deg)       75.2                             60             bench, loops
-Threshold settling after a code change (us)                    0.65                 1              bench, settle
-Threshold noise, code 63, 1 Hz to 10 MHz (uV rms)  298                                             model (.noise)
-Comparator input noise, 1 Hz to 10 MHz (uV rms)    131                                             model (.noise)
-Model yield, 10,000 parts at ss_cold (%)                       99.41                99.7 (stretch) model, yield
+Supply current, VDD plus IREF (uA)                 59.5        69.2 (ff_hot)        70 (tt)        CI, supply
+Supply peak, HYST_DIS high (uA)                    58.1        67.9                 70             CI, supply
+Start-up after a 10 us supply ramp (us)            14.8        14.8                 20             CI, powerup
+Phase margin of the core's three loops (deg)       75.2        65.9                 60             CI, loops
+Threshold settling after a code change (us)                    0.65                 1              CI, settle
+Test-mode decision after a search step (us)                    0.73                 1              CI, settle
+Threshold noise, code 63, 1 Hz to 10 MHz (uV rms)  292                                             CI, model (.noise)
+Comparator input noise, 1 Hz to 10 MHz (uV rms)    131                                             CI, model (.noise)
+Model yield, 10,000 parts at ss_cold (%)                       99.14                99.7 (stretch) CI, yield
 =================================================  ==========  ===================  =============  ===================
 
 The trip points sit about half the hysteresis above and below the threshold.
@@ -213,13 +213,15 @@ the ladder network of lt_ladder's sizes, and the mirror, replica, resistor
 pair and comparator offset add a gain and an offset per part. A part passes
 when its threshold (the midpoint of the two trip points) lies within 2 LSB of
 code x 7.8125 mV at every code. The block Monte Carlo gives sigmas of
-0.29 % for a ladder unit, 0.95 % for the mirror ratio, 0.11 % for one lt_rth
-and 1.91 mV for the comparator's midpoint, and 99.41 % of the parts pass,
-against the stretch limit of 99.7 %. Every part meets the DNL, monotonicity
-and INL limits (DNL -0.40 to +0.33 LSB, INL -0.19 to +0.21 LSB over the
-parts). The distribution of each part's largest error is plotted below
+0.29 % for a ladder unit, 0.60 % for the mirror ratio, 0.11 % for one lt_rth
+and 1.97 mV for the comparator's midpoint, and 99.14 % of the parts pass,
+against the stretch limit of 99.7 % (CI run of this revision). Every part
+meets the DNL, monotonicity and INL limits (DNL -0.41 to +0.32 LSB, INL
+-0.24 to +0.17 LSB over the parts). The distribution of each part's largest
+error is plotted below
 (doc/plot_yield.py, from ``signoff sim signoff/laddertrip.toml yield
---corner ss_cold``, the bench that CI runs). The parts that fail lie at the
+--corner ss_cold``, the bench that CI runs, at an earlier revision of the
+circuit; the plot was not made again for this one). The parts that fail lie at the
 top codes, where the mirror's ratio error is largest in millivolts. The
 result at the three corners is recorded in doc/yield_corners.rst by ``make
 yield_corners``.
@@ -243,8 +245,8 @@ which can be one code above the rising trip code of normal mode, since the
 rising trip point carries half the hysteresis.
 
 TRIP's decision after a search step, with SENSE 1 mV from the trip point and
-the step either raising or lowering the threshold, takes at most 0.72 us at
-ff_hot (settle bench, lt_core extracted) and 0.93 us at the ff_rc_high
+the step either raising or lowering the threshold, takes at most 0.73 us at
+ff_hot (CI, settle bench, lt_core extracted) and 0.93 us at the ff_rc_high
 crossing, against the 1 us clock period.
 
 8. Start-up
@@ -272,7 +274,8 @@ With SENSE 20 mV above the final threshold, the threshold is within 0.5 LSB
 of final and TRIP is right after VDD passes 90 % within the times below.
 Where TRIP must stay low (SENSE 20 mV below the threshold or at it, in both
 dips and with IREF absent), TRIP stays below the level listed. The 10 us
-and 200 us ramps are the powerup bench, the 2 ms ramp ``make powerup_slow``
+and 200 us ramps are the powerup bench, the 2 ms ramp the powerup bench
+with slow=1, the command of ``make powerup_slow``
 (single runs of ``signoff sim``, schematic with lt_core extracted; the
 reference rises with VDD and forms at 90 % of the corner's supply).
 

@@ -242,11 +242,10 @@ the CI run that the README names.
        cancelled keep-alive").
      - settle bench at every corner and at the ff crossings, dnl bench over
        40 seeds at ss_cold
-     - code_change_settling and search_step_decision met: at most 0.65 and
-       0.72 us at ff_hot with the rail amplifier merged, 0.87 and 0.93 us at
-       ff_rc_high before it. gain_sigma 0.46 % over the first
-       26 of 40 seeds at ss_cold (dnl bench, lt_core extracted); the CI run
-       that the README names gives the 40-seed figure.
+     - Met in the CI run that the README names: code_change_settling at
+       most 0.65 us and search_step_decision at most 0.73 us (ff_hot),
+       gain_sigma 0.50 % over 40 seeds at ss_cold, lt_core extracted. At
+       ff_rc_high, before the rail amplifier, 0.87 and 0.93 us.
    * - R17
      - The model's block sigmas understate the transistors' gain spread.
      - Optimistic stretch figure
@@ -264,8 +263,12 @@ the CI run that the README names.
        before a falling and high before a rising change (rows
        code_change_trip, code_change_trip_mismatch)
      - Met at tt, ss_cold and ff_hot for all twelve changes; largest
-       excursion 2.98 mV (32 to 31, ss_cold), 28.7 mV before. Over eight
-       seeds at tt, 62 to 61 trips falsely on two, in signoff/pending.
+       excursion 2.98 mV (32 to 31, ss_cold), 28.7 mV before. In the CI
+       run that the README names, all twelve changes at the three corners
+       and eight seeds at tt on 62 to 61 keep TRIP right. Until this
+       revision the change written 201 ran as 2 to 0, because ngspice read
+       201 as 201 - 3e-14 (note "False trip on a code change"); it now runs
+       as 2 to 1.
    * - R19
      - The search bench gave no figure at SENSE 4 mV, and only falling
        decisions were timed.

@@ -35,55 +35,52 @@ search in test mode.
 
 ## 2. Results
 
-The figures below were taken with lt_core extracted (layout from
-layout/lt_core.py, parasitic capacitance) and the other cells on the
-schematic, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
-high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows marked (b) come
-from single bench runs of `signoff sim signoff/laddertrip.toml BENCH` on the
-present circuit, or on the circuit before the last layout change of the
-steering channel, as the notes name them. The other rows come from the CI
-run before the rail amplifier, the mirror change and READY, and were not
-rerun one by one. The ladder bench runs on the schematic. Mismatch rows use
-signoff's fixed seeds. The worst value over corners, bench parameters and
-samples is given. The CI run of this revision is named in section 2.1.
+The figures below come from the CI run of this revision (section 2.1), with
+lt_core extracted (layout from layout/lt_core.py, parasitic capacitance) and
+the other cells on the schematic, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low),
+except the rows marked (b), which come from single runs of `signoff sim` or
+make targets outside CI, as named. The ladder bench runs on the schematic.
+Mismatch rows use signoff's fixed seeds. The worst value over corners, bench
+parameters and samples is given.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| DNL, largest | <= 0.5 LSB | 0.135 LSB | tt | dnl |
-| DNL, smallest | >= -0.5 LSB | -0.073 LSB | ss_cold | dnl |
-| DNL, worst of 40 seeds | within +-0.5 LSB | +0.140 / -0.232 LSB | ss_cold | dnl |
-| Least step (monotonic), worst of 40 seeds | >= 0 LSB | 0.768 LSB | ss_cold | dnl |
-| INL after endpoint fit | within +-1 LSB | -0.072 to +0.129 LSB | tt / ff_hot | dnl |
-| Comparator offset sigma, 40 seeds | <= 4 mV | 1.93 mV | ss_cold, vth 0.49 V | comp |
-| Hysteresis | 4 to 20 mV | 9.26 to 10.86 mV | ff_hot / ss_cold | comp |
+| DNL, largest | <= 0.5 LSB | 0.113 LSB | tt | dnl |
+| DNL, smallest | >= -0.5 LSB | -0.106 LSB | ss_cold | dnl |
+| DNL, worst of 40 seeds | within +-0.5 LSB | +0.141 / -0.187 LSB | ss_cold | dnl |
+| Least step (monotonic), worst of 40 seeds | >= 0 LSB | 0.813 LSB | ss_cold | dnl |
+| INL after endpoint fit | within +-1 LSB | -0.182 to +0.027 LSB | ff_hot / ss_cold | dnl |
+| Comparator offset sigma, 40 seeds | <= 4 mV | 1.65 mV | ss_cold, vth 0.49 V | comp |
+| Hysteresis | 4 to 20 mV | 9.26 to 10.91 mV | ff_hot / ss_cold | comp |
 | Hysteresis with HYST_DIS high | <= 1 mV | 0.375 mV | ff_hot, vth 0.49 V | comp |
-| Delay at 10 mV overdrive, rise / fall | <= 250 ns (stretch 120 ns) | 118.6 / 114.9 ns | ff_hot, vth 0.49 V | delay (b), whole circuit |
-| Search result less own rising trip code, held codes | within +-1 code | +1 code | tt, 100 mV; every corner, 4 mV (own code -1) | search (b) |
-| Start while READY is low moves the code or raises done (project row) | 0 | 0 | tt, 0.1 to 0.4 V | search (b) |
+| Delay at 10 mV overdrive, rise / fall | <= 250 ns (stretch 120 ns) | 118.6 / 114.9 ns | ff_hot, vth 0.49 V | delay, whole circuit |
+| Search result less own rising trip code, held codes | within +-1 code | +1 code | every corner and SENSE level, 4 mV (own code -1) included | search |
+| Start while READY is low moves the code or raises done (project row) | 0 | 0 | every corner, 0.1 to 0.4 V | search |
 | Search time, start to done | <= 10 us | 8.0 us | every corner | search |
-| Supply current, VDD pin plus IREF | <= 70 uA | 59.5 uA | tt | supply (b) |
-| Whole circuit, trip points at codes 13, 32, 51 | <= 2 LSB | 1.63 LSB | ff_hot | trip (b) |
-| Start-up after a 10 us supply ramp, reference rising with VDD | <= 20 us | 14.8 us | tt | powerup (b) |
-| Phase margin, replica-bias, mirror-input and dump rail loops | >= 60 deg | 75.2 deg | tt, dump rail loop, code 63 | loops (b) |
+| Supply current, VDD pin plus IREF | <= 70 uA | 59.5 uA | tt | supply |
+| Whole circuit, trip points at codes 13, 32, 51 | <= 2 LSB | 1.64 LSB | ff_hot | trip |
+| Start-up after a 10 us supply ramp, reference rising with VDD | <= 20 us | 14.8 us | tt | powerup |
+| Phase margin, replica-bias, mirror-input and dump rail loops | >= 60 deg | 65.9 deg | ss_cold | loops |
 | Controller bench failures | 0 | 0 | | ctrl_tb |
 | Controller outputs unknown after reset (Icarus) | 0 | 0 | | ctrl_reset |
-| Controller setup / hold slack, 5 % derate, ss and ff Liberty | >= 0 ns | 597.1 / 0.166 ns | fast corner for hold | ctrl_flow |
+| Controller setup / hold slack, 5 % derate, ss and ff Liberty | >= 0 ns | 597.2 / 0.087 ns | fast corner for hold | ctrl_flow |
 | Controller routing violations (sky130hd flow) | 0 | 0 | | ctrl_flow |
-| Threshold settling after a code change | <= 1 us (project row) | 0.65 us | ff_hot | settle (b) |
-| Test-mode decision after a search step, both directions | <= 1 us (project row) | 0.72 us | ff_hot | settle (b) |
-| TRIP keeps its state across twelve code changes, SENSE 1 mV inside (project row) | 0 wrong | 0 wrong, excursion at most 0.46 mV at tt | every corner; 8 seeds at tt | glitch (b) |
-| Endpoint gain error | within +-0.3 % (project row) | +0.19 % | ff_hot | dnl (b) |
-| Gain sigma, 40 seeds | <= 0.6 % (project row) | 0.46 % over the first 26 seeds | ss_cold | dnl (b) |
-| TRIP during power-up where it must stay low, 10 us and 200 us ramps and two dips | <= 0.2 V (project row) | 0.060 V | ss_cold, 10 us ramp | powerup (b) |
-| READY over the last 6 us of a dip to 1.0 V, reference following or held | <= 0.2 V (project row) | 5.3 mV | ff_hot | powerup (b) |
-| TRIP where it must stay low on a 2 ms ramp | <= 0.2 V | 0.043 V | ss_cold | make powerup_slow |
-| Supply peak, HYST_DIS high, SENSE through the threshold | <= 70 uA (project row) | 67.9 uA | ff_hot | supply (b) |
+| Threshold settling after a code change | <= 1 us (project row) | 0.65 us | ff_hot, 63 to 0 | settle |
+| Test-mode decision after a search step, both directions | <= 1 us (project row) | 0.73 us | ff_hot, into code 8 | settle |
+| TRIP keeps its state across twelve code changes, SENSE 1 mV inside (project row) | 0 wrong | 0 wrong | every corner; 8 seeds at tt on 62 to 61 | glitch |
+| Endpoint gain error | within +-0.3 % (project row) | +0.197 % | ff_hot | dnl |
+| Gain sigma, 40 seeds | <= 0.6 % (project row) | 0.50 % | ss_cold | dnl |
+| TRIP during power-up where it must stay low, 10 us and 200 us ramps, two dips, no reference | <= 0.2 V (project row) | 0.060 V | ss_cold | powerup |
+| READY over the last 6 us of a dip to 1.0 V, reference following or held | <= 0.2 V (project row) | 5.3 mV | ff_hot | powerup |
+| TRIP where it must stay low on a 2 ms ramp | <= 0.2 V | 0.043 V | ss_cold | powerup with slow=1, the command of `make powerup_slow`, one corner a run (b) |
+| Supply peak, HYST_DIS high, SENSE through the threshold | <= 70 uA (project row) | 67.9 uA | ff_hot | supply |
 | lt_start injector after start-up | <= 1 nA (project row) | 6e-11 nA | ff_hot | supply |
 | Ladder sizes under the charge-sheet law, DNL and INL | within the DNL and INL limits (project rows) | 0.000 LSB | | ladder_law |
-| Model less transistor rising trip voltage, 64 codes | <= 2 mV | 0.43 mV | ff_hot | model |
-| Model yield, 10,000 parts within 2 LSB | >= 99.7 % (stretch) | **99.41 %, missed** | ss_cold | yield |
-| Leg margin above saturation voltage | >= 0.1 V (project row) | 0.169 V | ss_cold | ladder |
-| Rail split, codes 0, 1, 32, 63 | <= 0.2 V (project row) | 0.177 V | ff_hot, code 0 | ladder (b) |
+| Model less transistor rising trip voltage, 64 codes | <= 2 mV | 0.45 mV | tt | model |
+| Model yield, 10,000 parts within 2 LSB | >= 99.7 % (stretch) | **99.14 %, missed** | ss_cold | yield |
+| Leg margin above saturation voltage | >= 0.1 V (project row) | 0.160 V | ss_cold | ladder |
+| Rail split, codes 0, 1, 32, 63 | <= 0.2 V (project row) | 0.005 V | ss_cold | ladder |
 | Input pair V_SD at SENSE = -0.1 V | >= 0.1 V (project row) | 0.242 V | ff_hot | comp |
 
 The ladder bench runs lt_bias, lt_ladder, lt_cascode and lt_mirror as
@@ -107,12 +104,15 @@ and gating nothing) and the start-up crossing at ff_rc_high.
 
 ### 2.1 CI run
 
-`.ci/run` of this revision was run once on a clean clone beside the
-shared documents with an empty HOME on 8 cores. It took more than 43
-minutes, over the project's 30-minute budget: the 40-seed dnl row alone took
-about 13 minutes and the comparator's 360 offset runs about 10. Its verdict
-is not written here, because the run had not ended when this revision was
-made.
+`.ci/run` of this revision's circuit and benches was run once on a clean
+clone beside the shared documents, with an empty HOME, on 8 cores. It took
+26.8 minutes (1610 s) and passed: `signoff run signoff/laddertrip.toml` ended
+SIGNOFF PASS (45 of 45 spec items, 5 of 5 planted faults caught) and
+`signoff run signoff/lt_core.toml` ended SIGNOFF PASS. A run before it, on
+the same circuit, took 25.6 minutes to its faults check and failed there,
+because the planted detector fault voided the powerup bench instead of
+failing a row (note "Supply detector and slow supply ramps", section 11).
+The settle bench now runs one case a run, so that its cases share the cores.
 
 ## 3. Datasheet
 
@@ -126,9 +126,10 @@ layout, with the curves of each.
 The project needs these tools on the PATH: ngspice 45, Verilator, Icarus,
 Magic, Netgen, KLayout, make, Python 3 with NumPy and pytest (matplotlib for the plots, outside CI), and `signoff`,
 the sign-off command of this workplace. Only a run of `signoff` whose last
-line reads SIGNOFF PASS is signed off. At present the last line of
-signoff/laddertrip.toml is SIGNOFF OPEN, because the items in signoff/pending
-are not met or not built yet.
+line reads SIGNOFF PASS is signed off. In the CI run of section 2.1 both
+signoff/laddertrip.toml and signoff/lt_core.toml end SIGNOFF PASS. The items
+left in signoff/pending are a corner crossing run outside CI and a stretch
+row, which gate nothing.
 
 The make targets of the project are listed below.
 
@@ -141,7 +142,7 @@ The make targets of the project are listed below.
 | `make crossings` | runs the corner crossings of doc/crossings.rst, outside CI |
 | `make unit_sweep`, `make unit_mismatch` | the ladder unit sweeps of the note "Ladder unit sweep", outside CI |
 | `make curves` | the delay, hysteresis and settling curves of the datasheet, outside CI |
-| `make powerup_slow` | the power-up cases at code 32 on a 2 ms supply ramp at tt, ss_cold and ff_hot, outside CI |
+| `make powerup_slow` | the power-up cases at code 32 on a 2 ms supply ramp, and a held-reference dip after it, at tt, ss_cold and ff_hot, outside CI |
 | `make yield_corners` | the model yield and the linearity of 10,000 model parts at three corners, recorded in doc/yield_corners.rst, outside CI |
 
 `.ci/run` installs what these need and calls `make build` and `make test`.
