@@ -64,10 +64,10 @@ xloadr ready vdd bench_load
 * the ramp, once with the reference following VDD, so that REF_OK falls, and
 * once with the reference held, so that only the supply detector sees the
 * dip. In both, READY must fall and rise again, and settling is then timed
-* from the return through 90 % VDD. A last run at code 32 has no reference, and TRIP must end
-* low. hold_trip_max_v is the highest TRIP level of every case that must stay
-* low, over the whole run, and dip_ready_max_v the highest READY level over
-* the last 6 us of either dip. slow=1 runs only the three cases at code 32 on
+* from the return through 90 % VDD. A last run at code 32 has no reference,
+* and TRIP must end low. hold_trip_max_v is the highest TRIP level of every
+* case that must stay low, over the whole run, and dip_ready_max_v the
+* highest READY level over the last 6 us of either dip. slow=1 runs only the three cases at code 32 on
 * a 2 ms ramp, and the held-reference dip 30 us after such a ramp, which is
 * too long for CI.
 

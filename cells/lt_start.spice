@@ -79,11 +79,11 @@ xr1n refbad  REF_OK  VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=0.5    ad=0
 * Hold timer
 * ------------------------------------------------------------------------------
 * Once det_b, vbad and refbad are all low, a VTAIL copy charges 2.1 pF, so
-* READY rises 13 to 14.5 us later. The threshold needs up to 11.6 us after VDD passes 90 % to settle to
-* 0.5 LSB (ss_cold, codes 1 and 63), because IREF alone supplies the ladder's
-* channel charge once det_a has fallen. The feedback device snaps the timer
-* node to VDD at the inverter's threshold, and any of the three high empties it
-* at once.
+* READY rises 13 to 14.5 us later. The threshold needs up to 11.6 us after
+* VDD passes 90 % to settle to 0.5 LSB (ss_cold, codes 1 and 63), because
+* IREF alone supplies the ladder's channel charge once det_a has fallen. The
+* feedback device snaps the timer node to VDD at the inverter's threshold,
+* and any of the three high empties it at once.
 
 xit  tm      VTAIL   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42   l=16     ad=0.12  as=0.12  pd=1.42  ps=1.42
 xdis tm      det_b   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42   l=0.5    ad=0.12  as=0.12  pd=1.42  ps=1.42
