@@ -251,3 +251,11 @@ change=201 now prints "change 2 to 1": trip point 19.25 mV, SENSE
 mismatch row hold (schematic with lt_core extracted, `signoff sim
 signoff/laddertrip.toml glitch --corner tt --at change=201`). The other
 corners run in CI.
+
+Both changed benches were run once on a case that must fail, each on a copy
+of the project at tt (schematic with lt_core extracted). The glitch bench
+with SENSE placed 1 mV beyond the new trip point in place of 1 mV inside it
+(change 201) gave code_change_trip 1, missed. The settle bench, now one
+case a run, with 3 pF added on the mirror gate line X1 gave 1.25 us for the
+change 63 to 0, which misses the 1 us row; the CI run gives 0.65 us at
+ff_hot without it.
