@@ -316,3 +316,9 @@ figure when READY is not high before a dip. With the fault applied to a
 copy, the bench at tt now gives a start-up of 50 us (missed) and no dip
 figure, and without it 14.81 us as before. The fault is listed against the
 startup row.
+
+The new REF_OK port also broke the model's own decks (laddertrip/blocks.py)
+at first: the model and yield benches at tt stopped with "unknown subckt"
+on the reference's good-flag buffer, because those decks did not include the
+kit cells, and the comparator deck still had the old port list. Both were
+mended, and the model bench at tt then gave model_agreement 0.449 mV.
