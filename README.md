@@ -104,15 +104,18 @@ and gating nothing) and the start-up crossing at ff_rc_high.
 
 ### 2.1 CI run
 
-`.ci/run` of this revision's circuit and benches was run once on a clean
-clone beside the shared documents, with an empty HOME, on 8 cores. It took
-26.8 minutes (1610 s) and passed: `signoff run signoff/laddertrip.toml` ended
-SIGNOFF PASS (45 of 45 spec items, 5 of 5 planted faults caught) and
-`signoff run signoff/lt_core.toml` ended SIGNOFF PASS. A run before it, on
-the same circuit, took 25.6 minutes to its faults check and failed there,
-because the planted detector fault voided the powerup bench instead of
-failing a row (note "Supply detector and slow supply ramps", section 11).
-The settle bench now runs one case a run, so that its cases share the cores.
+`.ci/run` was run on a clean clone beside the shared documents, with an
+empty HOME, on 8 cores, at the commit that last changed a file before this
+section. It took 24.6 minutes (1474 s) and passed: `signoff run
+signoff/laddertrip.toml` ended SIGNOFF PASS (45 of 45 spec items, 5 of 5
+planted faults caught) and `signoff run signoff/lt_core.toml` ended SIGNOFF
+PASS. The figures of section 2 come from the run before it on the same
+circuit and benches (26.8 minutes, also SIGNOFF PASS for both), which
+differed only in comments and notes. An earlier run on that circuit failed
+the faults check after 25.6 minutes, because the planted detector fault
+voided the powerup bench instead of failing a row (note "Supply detector and
+slow supply ramps", section 11). The settle bench runs one case a run, so
+that its cases share the cores.
 
 ## 3. Datasheet
 
