@@ -14,31 +14,47 @@ dnl bench: rising trip point of every code, whole analog circuit
 .option noopiter
 
 * ------------------------------------------------------------------------------
-* Supply, reference and pins
+* Schedule
 * ------------------------------------------------------------------------------
+* One run holds all 64 codes, because an operating point of the whole circuit
+* costs as much as a ramp. Code 0 ramps from 18 mV under its threshold to
+* 22 mV over it until t_zero. Code c then starts at t_zero + (c-1) t_code:
+* SENSE drops to w_drop under its window, below the falling trip point, the
+* code changes t_step later, and SENSE ramps from there at 10 mV/us to w_high
+* over the threshold plus code 0's own trip offset. At 10 mV/us the
+* comparator delay shifts every trip point by about the same 1 mV, which DNL
+* and the endpoint gain do not see. The control block sets the widths of
+* each pass.
+
+.param t_zero = 4.3u
+.param t_step = 0.25u
+.param t_fall = 50n
+.param w_drop = 16m
+.param w_high = 4m
+.param w_hold = 10m
+.param t_ramp = {(w_drop + w_high)/10k}
+.param t_code = {t_step + t_ramp + t_fall}
+.csparam t_zero = {t_zero}
+.csparam t_step = {t_step}
+.csparam t_fall = {t_fall}
+.csparam vdd_c  = {vdd}
+
+* ------------------------------------------------------------------------------
+* Supply, reference and code pins
+* ------------------------------------------------------------------------------
+* The code counts up once a period, so bit i is a square wave of period
+* 2^(i+1) t_code. Edges are 20 ns into kit buffers.
 
 vdd   vdd 0 {vdd}
 xiref vdd iref refok bench_iref
 
-* SENSE is recorded at the source, ahead of the 10 kOhm, so that comparator
-* kickback on the pin does not fold the sweep back on itself.
-vbase  base  0     0
-vwin   win   0     20m
-bramp  sense base  v = -v(win) + 10k*max(0, time - 0.3u)
-rsense sense pin   10k
-
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
-vb4 b4 0 0
-vb5 b5 0 0
-ed0 e0 0 b0 0 {vdd}
-ed1 e1 0 b1 0 {vdd}
-ed2 e2 0 b2 0 {vdd}
-ed3 e3 0 b3 0 {vdd}
-ed4 e4 0 b4 0 {vdd}
-ed5 e5 0 b5 0 {vdd}
+.func first(i) {t_zero + t_step + (pow(2, i) - 1)*t_code}
+vd0 e0 0 pulse(0 {vdd} {first(0)} 20n 20n {1*t_code - 20n}  {2*t_code})
+vd1 e1 0 pulse(0 {vdd} {first(1)} 20n 20n {2*t_code - 20n}  {4*t_code})
+vd2 e2 0 pulse(0 {vdd} {first(2)} 20n 20n {4*t_code - 20n}  {8*t_code})
+vd3 e3 0 pulse(0 {vdd} {first(3)} 20n 20n {8*t_code - 20n}  {16*t_code})
+vd4 e4 0 pulse(0 {vdd} {first(4)} 20n 20n {16*t_code - 20n} {32*t_code})
+vd5 e5 0 pulse(0 {vdd} {first(5)} 20n 20n {32*t_code - 20n} {64*t_code})
 xd0 e0 d0 vdd bench_drive
 xd1 e1 d1 vdd bench_drive
 xd2 e2 d2 vdd bench_drive
@@ -49,74 +65,118 @@ xhy 0 hyst vdd bench_drive
 xab 0 atben vdd bench_drive
 ratb atb 0 10Meg
 
+* ------------------------------------------------------------------------------
+* SENSE, relative to the sampled threshold
+* ------------------------------------------------------------------------------
+* hold samples VTH through an ideal buffer for the first 0.25 us and while
+* SENSE is more than w_hold under its window, so it keeps the settled
+* threshold through each window. off follows the ramp through code 0's window
+* until TRIP rises, and then keeps that trip offset for the later windows.
+* SENSE is recorded at the source, ahead of the pin's 10 kOhm, so that
+* comparator kickback on the pin does not fold the sweep back on itself.
+
+vfirst first 0 pwl(0 1 0.25u 1 0.26u 0)
+bhold  0 hold i = 1m*(v(xdut.vth) - v(hold))*min(1, v(first) + 0.5*(1 - tanh((v(ramp) + w_hold)/0.2m)))
+chold hold 0 1p
+
+vuse  use 0 pwl(0 0 {t_zero} 0 {t_zero + 1n} 1)
+boff  0 off i = 1m*(v(ramp) - v(off))*(1 - v(use))*0.5*(1 - tanh((v(trip) - {vdd/2})/50m))
+coff  off 0 1p
+
+vr0   r0   0  pwl(0 {w_drop - 18m} 0.3u {w_drop - 18m} {t_zero} {w_drop + 22m} {t_zero + t_fall} 0)
+vr1   ramp r0 pulse({-w_drop} {w_high} {t_zero + t_step} {t_ramp} {t_fall} 0 {t_code})
+
+bsense sense 0 v = v(hold) + v(off)*v(use) + v(ramp)
+rsense sense pin 10k
+
 xdut vdd 0 iref refok pin d0 d1 d2 d3 d4 d5 hyst atben atb trip ready laddertrip
 xload trip vdd bench_load
 xloadr ready vdd bench_load
 
 * ------------------------------------------------------------------------------
-* Ramp each code upward through its rising trip point
+* Run, then one sweep file a code
 * ------------------------------------------------------------------------------
-* Each ramp starts 18 mV under the guessed VTH, below the falling trip point
-* at four sigma of offset, so the latch starts low. A DC sweep would lose the
-* latch state, because in the kit's compatibility mode every point restarts
-* from gmin stepping. At 10 mV/us the comparator delay shifts every trip point
-* by about the same 1 mV, which DNL and the endpoint gain do not see.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save sense trip xdut.vth
-let code = 0
-let vth_last = 0
-let vth_zero = 0
-let tstop = 0.3u + 0.04/10k
-while code < 64
-  setplot const
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit5 = floor(code/32)
-  alter vb0 dc = $&bit0
-  alter vb1 dc = $&bit1
-  alter vb2 dc = $&bit2
-  alter vb3 dc = $&bit3
-  alter vb4 dc = $&bit4
-  alter vb5 dc = $&bit5
-  let guess = 0
-  if code = 1
-    let guess = vth_last + 0.0078125
+let half = vdd_c/2
+
+* ------------------------------------------------------------------------------
+* Narrow windows first, wide ones on a miss
+* ------------------------------------------------------------------------------
+* A window misses when TRIP is high at its start or never rises in it. The
+* wide pass opens 30 mV under the expected trip point. The loop's vectors
+* live in the const plot, so that each pass's plot can be destroyed.
+
+let pass = 1
+let misses = 1
+while pass < 3 and misses > 0
+  let drop = 16m
+  let high = 4m
+  let open = 8m
+  if pass = 2
+    let drop = 40m
+    let high = 20m
+    let open = 30m
   end
-  if code > 1
-    let guess = vth_last + (vth_last - vth_zero)/(code - 1)
-  end
-  let base = guess + 0.002
-  alter vbase dc = $&base
-  tran 20n $&tstop 0.3u 50n
-  let vth_tran = v(xdut.vth)[length(v(xdut.vth)) - 1]
+  let ramp = (drop + high)/10k
+  let period = t_step + ramp + t_fall
+  let stop = t_zero + 63*period
+  let hold = open + 2m
+  alterparam w_drop=$&drop
+  alterparam w_high=$&high
+  alterparam w_hold=$&hold
+  reset
+  save sense trip
+  tran 20n $&stop 0 50n
+  rusage totiter traniter tranpoints
   setplot const
-  let vth_last = tran1.vth_tran
-  if abs(vth_last - guess) > 0.004
-    destroy tran1
-    let base = vth_last + 0.002
-    alter vbase dc = $&base
-    tran 20n $&tstop 0.3u 50n
+
+  * one sweep file a code, from SENSE at open under the expected trip point
+  let n = length(tran1.time)
+  let i = 0
+  let misses = 0
+  let code = 0
+  let t_begin = 0.3u + max(0, 18m - open)/10k
+  let t_end = t_zero
+  while code < 64
+    if code > 0
+      let t_begin = t_zero + (code - 1)*period + t_step + (drop - open)/10k
+      let t_end = t_zero + (code - 1)*period + t_step + ramp
+    end
+    while tran1.time[i] < t_begin
+      let i = i + 1
+    end
+    let first = i
+    while i < n - 1 and tran1.time[i] < t_end
+      let i = i + 1
+    end
+    let last = i
+    let level = tran1.v(trip)[first,last]
+    if level[0] > half or vecmax(level) < half
+      echo "pass $&pass: code $&code misses its window"
+      let misses = misses + 1
+    end
+    setplot new
+    set slice = $curplot
+    let t = tran1.time[const.first,const.last]
+    let sense = tran1.v(sense)[const.first,const.last]
+    let trip = tran1.v(trip)[const.first,const.last]
+    setscale t
+    set name = "$&const.code"
+    if const.code < 10
+      wrdata dnl_0{$name}.txt sense trip
+    else
+      wrdata dnl_{$name}.txt sense trip
+    end
     setplot const
-  end
-  if code = 0
-    let vth_zero = vth_last
-  end
-  setplot tran1
-  set name = "$&code"
-  if code < 10
-    wrdata dnl_0{$name}.txt v(sense) v(trip)
-  else
-    wrdata dnl_{$name}.txt v(sense) v(trip)
+    destroy $slice
+    let code = code + 1
   end
   destroy tran1
-  let code = code + 1
+  let pass = pass + 1
 end
 .endc
 .end
