@@ -9,9 +9,6 @@ glitch bench: TRIP keeps its state across a normal-mode code change
 
 .param vdd=1.8
 .param change=6261
-.param k0=0 k1=0 tc=10u
-.param sa=0 sm=0 sb=0 ta=2u tb=4u
-.func bit(k, i) {floor(k/pow(2, i)) - 2*floor(k/pow(2, i + 1))}
 .csparam vdd_c={vdd}
 .csparam change_c={change}
 
@@ -21,14 +18,15 @@ xiref vdd iref refok bench_iref
 * ------------------------------------------------------------------------------
 * Code pins
 * ------------------------------------------------------------------------------
-* The code is k0 until tc and k1 after, with 3 ns edges through kit buffers.
+* The control block writes each pin's PWL, one level until the change and the
+* other 3 ns after, into kit buffers.
 
-vd0 e0 0 pwl(0 {vdd*bit(k0,0)} {tc} {vdd*bit(k0,0)} {tc+3n} {vdd*bit(k1,0)})
-vd1 e1 0 pwl(0 {vdd*bit(k0,1)} {tc} {vdd*bit(k0,1)} {tc+3n} {vdd*bit(k1,1)})
-vd2 e2 0 pwl(0 {vdd*bit(k0,2)} {tc} {vdd*bit(k0,2)} {tc+3n} {vdd*bit(k1,2)})
-vd3 e3 0 pwl(0 {vdd*bit(k0,3)} {tc} {vdd*bit(k0,3)} {tc+3n} {vdd*bit(k1,3)})
-vd4 e4 0 pwl(0 {vdd*bit(k0,4)} {tc} {vdd*bit(k0,4)} {tc+3n} {vdd*bit(k1,4)})
-vd5 e5 0 pwl(0 {vdd*bit(k0,5)} {tc} {vdd*bit(k0,5)} {tc+3n} {vdd*bit(k1,5)})
+vd0 e0 0 pwl(0 0 1u 0 1.003u 0)
+vd1 e1 0 pwl(0 0 1u 0 1.003u 0)
+vd2 e2 0 pwl(0 0 1u 0 1.003u 0)
+vd3 e3 0 pwl(0 0 1u 0 1.003u 0)
+vd4 e4 0 pwl(0 0 1u 0 1.003u 0)
+vd5 e5 0 pwl(0 0 1u 0 1.003u 0)
 xd0 e0 d0 vdd bench_drive
 xd1 e1 d1 vdd bench_drive
 xd2 e2 d2 vdd bench_drive
@@ -39,11 +37,17 @@ xd5 e5 d5 vdd bench_drive
 * ------------------------------------------------------------------------------
 * SENSE, hysteresis enabled, ATB off
 * ------------------------------------------------------------------------------
-* SENSE is sa until ta, moves to sm in 0.5 us and then linearly to sb at tb,
-* through the pin's 10 kOhm.
+* SENSE is vsense on top of base, through the pin's 10 kOhm. With hold_on at 1,
+* base holds the threshold of the transient's own operating point (sampled at
+* time 0 and kept on chold), so the first ramp needs no separate operating
+* point.
 
-vsense sin 0 pwl(0 {sa} {ta} {sa} {ta+0.5u} {sm} {tb} {sb})
-rsense sin sense 10k
+vhold   hold_on 0 0
+bsample 0 held i = (time <= 0)*1m*(v(hold_on)*v(xdut.vth) - v(held))
+chold   held 0 1p
+ebase   base 0 held 0 1
+vsense  sin base pwl(0 0 1u 0 1.5u 0 2u 0)
+rsense  sin sense 10k
 
 xhy 0 hyst vdd bench_drive
 xab 0 atben vdd bench_drive
@@ -62,12 +66,17 @@ xloadr ready vdd bench_load
 * new falling trip point. Either way TRIP must keep its state once the
 * threshold has settled. The trip point is found at the new code held, by a
 * coarse ramp at 2 mV/us and a fine one at 0.2 mV/us, which leaves about
-* 0.5 mV of comparator delay in it, on the side that lowers the margin.
+* 0.5 mV of comparator delay in it, on the side that lowers the margin. The
+* fine ramp ends at the coarse crossing, because the slower ramp overshoots
+* less and so always trips first, 0.6 to 0.9 mV earlier.
+* Sources are changed with alter rather than alterparam, because the reset
+* that alterparam needs expands the kit models again (about 3 s each time).
 
 .control
 set num_threads=1
 set ok = 1
 let half = vdd_c/2
+let vth_new = 0
 * change_c is rounded first: ngspice 45 reads a parameter of 201 as
 * 201 - 3e-14, which would make the new code 0.
 let whole = floor(change_c + 0.5)
@@ -78,37 +87,32 @@ if to < from
   let up = 0
 end
 
-* threshold at the new code
-alterparam k0=$&to
-alterparam k1=$&to
-alterparam sa=0
-alterparam sb=0
-reset
-save xdut.vth
-op
-let vth_op = v(xdut.vth)
-set vth_found = "$&vth_op"
-destroy all
-let vth_to = $vth_found
+* new code held through both ramps
+foreach pin 0 1 2 3 4 5
+  let level = vdd_c*(floor(to/2^$pin) - 2*floor(to/2^($pin + 1)))
+  alter vd$pin pwl = [ 0 $&level 1 $&level 2 $&level ]
+end
 
 * coarse and fine ramps towards the trip point that the change could flip
+* The coarse ramp runs relative to the held threshold, the fine one in volts.
+* The coarse ramp only places the fine one, so it runs at a 100 ns step.
 let sign = 1
 if up = 1
   let sign = -1
 end
-let start = vth_to - sign*0.004
-let stop = vth_to + sign*0.014
+let start = -sign*0.004
+let stop = sign*0.014
 let t_end = 1.5u + 9u
+let max_step = 100n
+alter vhold dc = 1
 foreach pass 1 2
   let before_ramp = start - sign*0.02
-  alterparam sa=$&before_ramp
-  alterparam sm=$&start
-  alterparam sb=$&stop
-  alterparam ta=1u
-  alterparam tb=$&t_end
-  reset
-  save sense trip
-  tran 20n $&t_end 0 50n
+  alter vsense pwl = [ 0 $&before_ramp 1u $&before_ramp 1.5u $&start $&t_end $&stop ]
+  save sense trip held
+  tran 20n $&t_end 0 $&max_step
+  if $pass = 1
+    let vth_new = v(held)[0]
+  end
   let t_cross = -1
   if up = 1
     meas tran t_cross when v(trip)=$&half fall=1 from=1.5u
@@ -118,39 +122,54 @@ foreach pass 1 2
   if t_cross < 0
     echo "error: change $&from to $&to, pass $pass: no trip in the ramp"
     set ok = 0
-    let guess = $vth_found
+    let guess = vth_new
   else
     meas tran sense_cross find v(sense) at=$&t_cross
     let guess = sense_cross
   end
   set guess_found = "$&guess"
   destroy all
+  alter vhold dc = 0
   let guess = $guess_found
   let start = guess - sign*0.0025
-  let stop = guess + sign*0.0005
-  let t_end = 1.5u + 15u
+  let stop = guess
+  let t_end = 1.5u + 12.5u
+  let max_step = 50n
 end
 let trip_point = guess
 
-* the change at 10 us from a state on the right side
+* the change from a state on the right side
+* SENSE reaches its level 1.3 us before the change. TRIP is read 2.9 us after
+* it, about three times the threshold's settling time.
 let vs = trip_point - sign*0.001
 let vs_start = vs - sign*0.03
-alterparam k0=$&from
-alterparam k1=$&to
-alterparam sa=$&vs_start
-alterparam sm=$&vs_start
-alterparam sb=$&vs
-alterparam ta=2u
-alterparam tb=4u
-reset
+let t_change = 2u
+let t_edge = t_change + 3n
+let t_before = t_change - 0.1u
+let t_stop = t_change + 3u
+let t_settled = t_stop - 1u
+let t_last = t_stop - 0.1u
+foreach pin 0 1 2 3 4 5
+  let level_from = vdd_c*(floor(from/2^$pin) - 2*floor(from/2^($pin + 1)))
+  let level_to = vdd_c*(floor(to/2^$pin) - 2*floor(to/2^($pin + 1)))
+  alter vd$pin pwl = [ 0 $&level_from $&t_change $&level_from $&t_edge $&level_to ]
+end
+alter vsense pwl = [ 0 $&vs_start 0.2u $&vs_start 0.7u $&vs 1u $&vs ]
 save xdut.vth trip
-tran 10n 20u 0 20n
+tran 10n $&t_stop 0 20n
 let high = v(trip) gt half
-meas tran before find high at=9.9u
-meas tran after  find high at=19.9u
-let final = v(xdut.vth)[length(v(xdut.vth)) - 1]
-meas tran vth_19 find v(xdut.vth) at=19u
-if abs(final - vth_19) > 0.0005
+let before = -1
+let after = -1
+let vth_settled = -1
+meas tran before find high at=$&t_before
+meas tran after  find high at=$&t_last
+meas tran vth_settled find v(xdut.vth) at=$&t_settled
+if before < 0 | after < 0 | vth_settled < -0.5
+  echo "error: change $&from to $&to: TRIP or the threshold not read"
+  set ok = 0
+end
+let vth_end = v(xdut.vth)[length(v(xdut.vth)) - 1]
+if abs(vth_end - vth_settled) > 0.0005
   echo "error: change $&from to $&to: threshold not settled at the end"
   set ok = 0
 end
@@ -160,16 +179,24 @@ if before ne expected
   set ok = 0
 end
 
-* the threshold's excursion beyond its final value, towards SENSE
+* the threshold's excursion beyond its settled value, towards SENSE
+* The settled value is the first ramp's operating point at the new code,
+* because 3 us after the change the threshold can still creep by 0.02 mV.
+let vth_far = -1
+let wrong_during = -1
 if up = 1
-  meas tran vth_peak max v(xdut.vth) from=10u to=19.9u
-  let glitch_mv = 1e3*(vth_peak - final)
+  meas tran vth_far max v(xdut.vth) from=$&t_change to=$&t_last
+  let glitch_mv = 1e3*(vth_far - vth_new)
 else
-  meas tran vth_low min v(xdut.vth) from=10u to=19.9u
-  let glitch_mv = 1e3*(final - vth_low)
+  meas tran vth_far min v(xdut.vth) from=$&t_change to=$&t_last
+  let glitch_mv = 1e3*(vth_new - vth_far)
 end
 let wrong_side = abs(high - expected)
-meas tran wrong_during max wrong_side from=10u to=19.9u
+meas tran wrong_during max wrong_side from=$&t_change to=$&t_last
+if vth_far < -0.5 | wrong_during < 0
+  echo "error: change $&from to $&to: excursion not measured"
+  set ok = 0
+end
 
 let trip_wrong = 0
 if after ne expected
@@ -177,8 +204,8 @@ if after ne expected
 end
 let trip_mv = 1e3*trip_point
 let vs_mv = 1e3*vs
-let final_mv = 1e3*final
-echo "change $&from to $&to: trip point $&trip_mv mV, SENSE $&vs_mv mV, threshold $&final_mv mV, excursion $&glitch_mv mV, TRIP before $&before after $&after, wrong during $&wrong_during"
+let vth_mv = 1e3*vth_new
+echo "change $&from to $&to: trip point $&trip_mv mV, SENSE $&vs_mv mV, threshold $&vth_mv mV, excursion $&glitch_mv mV, TRIP before $&before after $&after, wrong during $&wrong_during"
 if $ok = 1
   echo "trip_wrong = $&trip_wrong"
   echo "glitch_mv = $&glitch_mv"

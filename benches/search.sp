@@ -17,13 +17,15 @@ search bench: test-mode search of the whole circuit through d_cosim
 * Clock edges at 0.5 us + n x 1 us. The early start is sampled 4.5 us after
 * the supply ramp, while lt_start still holds READY low. The search's start
 * leaves room for READY as late as the start-up limit allows (20 us after
-* VDD passes 90 %) and its two synchroniser cycles. The held-code phase
-* begins at t_held with one slot a candidate code.
+* VDD passes 90 %) and its two synchroniser cycles. One edge earlier would
+* still do, but ngspice takes no time point at the end of the 31.5 us edge, so
+* done_us would read 2 ns long there. The held-code phase begins at t_held
+* with one slot a candidate code.
 
 .param t_early  = 14.5u
 .param t_search = 32.5u
 .param t_held   = 41.5u
-.param slot     = 13u
+.param slot     = 7u
 .param t_stop   = {t_held + 5*slot - 0.5u}
 .param vlow     = {vsense - 0.06}
 .csparam vdd_c    = {vdd}
@@ -40,7 +42,9 @@ search bench: test-mode search of the whole circuit through d_cosim
 vdd   vdd 0 pwl(0 0 10u {vdd})
 xiref vdd iref refok bench_iref
 
-vclk    clk     0 pulse(0 {vdd} 0.5u 3n 3n 497n 1u)
+* The clock stops as test mode ends. lt_ctrl passes the code straight through
+* in normal mode, and each clock edge costs about 20 time steps.
+vclk    clk     0 pulse(0 {vdd} 0.5u 3n 3n 497n 1u {floor(t_held/1u)})
 vrst    rst_n   0 pwl(0 0 1.2u 0 1.203u {vdd})
 vstart  start   0 pwl(0 0 {t_early-0.5u} 0 {t_early-0.497u} {vdd} {t_early+0.5u} {vdd} {t_early+0.503u} 0
 +                     {t_search-0.5u} 0 {t_search-0.497u} {vdd} {t_search+0.5u} {vdd} {t_search+0.503u} 0)
@@ -60,8 +64,10 @@ ratb atb 0 10Meg
 * ------------------------------------------------------------------------------
 * Slot k holds the search result + 2 - k, clipped to 0 to 63, from 0.5 us
 * after its start. SENSE is first 60 mV below the test value, where TRIP must
-* be low at 4 us, then ramps up to it from 4 to 10 us and is held, and TRIP
-* is read at 12.4 us. cand is a bench number in volts (one volt a code).
+* be low at 2.4 us, then ramps up to it from 2.5 to 4 us and is held, and TRIP
+* is read at 6.4 us. The 2.4 us after the ramp set the smallest overdrive that
+* counts as a trip, against 1 us a step in the search itself. cand is a bench
+* number in volts (one volt a code).
 
 .func slot_of(t) {floor((t - t_held - 0.5u)/slot)}
 .func bit_of(c, n) {floor(c/2^n) - 2*floor(c/2^(n+1))}
@@ -84,11 +90,11 @@ bci5 ci5 0 v = {vdd} * bit_of(v(cand), 5)
 .param s4 = {t_held + 4*slot}
 
 vsin sin 0 pwl(0 {vsense}
-+   {s0-0.5u} {vsense} {s0+0.5u} {vlow} {s0+4u} {vlow} {s0+10u} {vsense}
-+   {s1-0.5u} {vsense} {s1+0.5u} {vlow} {s1+4u} {vlow} {s1+10u} {vsense}
-+   {s2-0.5u} {vsense} {s2+0.5u} {vlow} {s2+4u} {vlow} {s2+10u} {vsense}
-+   {s3-0.5u} {vsense} {s3+0.5u} {vlow} {s3+4u} {vlow} {s3+10u} {vsense}
-+   {s4-0.5u} {vsense} {s4+0.5u} {vlow} {s4+4u} {vlow} {s4+10u} {vsense})
++   {s0-0.5u} {vsense} {s0+0.5u} {vlow} {s0+2.5u} {vlow} {s0+4u} {vsense}
++   {s1-0.5u} {vsense} {s1+0.5u} {vlow} {s1+2.5u} {vlow} {s1+4u} {vsense}
++   {s2-0.5u} {vsense} {s2+0.5u} {vlow} {s2+2.5u} {vlow} {s2+4u} {vsense}
++   {s3-0.5u} {vsense} {s3+0.5u} {vlow} {s3+2.5u} {vlow} {s3+4u} {vsense}
++   {s4-0.5u} {vsense} {s4+0.5u} {vlow} {s4+2.5u} {vlow} {s4+4u} {vsense})
 rsense sin sense 10k
 
 * ------------------------------------------------------------------------------
@@ -171,19 +177,21 @@ foreach bit r0 r1 r2 r3 r4 r5
 end
 
 * candidate codes, each from TRIP low
+* TRIP can still sit a fraction of a millivolt below ground when it is read
+* low, so a failed read is told by its -1 alone.
 let codes = vector(5)
 let tripped = vector(5)
 let n = 0
 while n < 5
-  let t_low = t_held + n*slot + 4u
-  let t_end = t_held + n*slot + 12.4u
+  let t_low = t_held + n*slot + 2.4u
+  let t_end = t_held + n*slot + 6.4u
   let low_level = -1
   let end_level = -1
   let code_level = -1
   meas tran low_level find v(trip) at=$&t_low
   meas tran end_level find v(trip) at=$&t_end
   meas tran code_level find v(cand) at=$&t_end
-  if low_level < 0 | end_level < 0 | code_level < 0
+  if low_level < -0.5 | end_level < -0.5 | code_level < -0.5
     echo "error: slot $&n not read"
     set ok = 0
   end
