@@ -97,17 +97,17 @@ named in the table. Every threshold figure is untrimmed.
 =================================================  ==========  ===================  =============  ===================
 Characteristic                                     Typical     Worst                Limit          Source
 =================================================  ==========  ===================  =============  ===================
-DNL (LSB)                                          -0.052 to   -0.106 to +0.113     +-0.5          CI, dnl
-                                                   +0.113
-DNL, 40 seeds at ss_cold (LSB)                                 -0.187 to +0.141     +-0.5          CI, dnl
-INL after endpoint fit (LSB)                       -0.138 to   -0.182 to +0.027     +-1            CI, dnl
-                                                   +0.022
-Endpoint gain error (%)                            +0.15       +0.20                +-0.3          CI, dnl
-Gain sigma, 40 seeds at ss_cold (%)                            0.50                 0.6            CI, dnl
+DNL (LSB)                                          -0.048 to   -0.085 to +0.109     +-0.5          CI, dnl
+                                                   +0.080
+DNL, 40 seeds at ss_cold (LSB)                                 -0.214 to +0.172     +-0.5          CI, dnl
+INL after endpoint fit (LSB)                       -0.092 to   -0.175 to +0.053     +-1            CI, dnl
+                                                   +0.040
+Endpoint gain error (%)                            +0.19       +0.19                +-0.3          CI, dnl
+Gain sigma, 40 seeds at ss_cold (%)                            0.49                 0.6            CI, dnl
 Comparator offset sigma (mV)                                   1.65                 4              CI, comp
 Hysteresis, HYST_DIS low (mV)                      10.4        9.3 to 10.9          4 to 20        CI, comp
-Hysteresis, HYST_DIS high (mV)                     0.37        0.38                 1              CI, comp
-Delay at 10 mV overdrive, rise / fall (ns)         113 / 108   119 / 115            250            CI, delay
+Hysteresis, HYST_DIS high (mV)                     0.35        0.39                 1              CI, comp
+Delay at 10 mV overdrive, rise / fall (ns)         112 / 108   118 / 115            250            CI, delay
 Whole-circuit trip point error (LSB)               1.63        1.64                 2              CI, trip
 Search result less rising trip code (codes)        +1          +1                   +-1            CI, search
 Search time, start to done (us)                    8.0         8.0                  10             CI, search
@@ -201,9 +201,9 @@ is given below.
 ==========  =========================  ======
 Corner      Worst difference (mV)      Limit
 ==========  =========================  ======
-tt          0.42                       2
-ss_cold     0.23                       2
-ff_hot      0.43                       2
+tt          0.43                       2
+ss_cold     0.39                       2
+ff_hot      0.46                       2
 ==========  =========================  ======
 
 The yield bench draws 10,000 parts at ss_cold (fixed seed) with mismatch

@@ -332,6 +332,54 @@ the CI run that the README names.
      - none
      - Not run.
 
+The fourth review read the signed-off part, its notes and the cost of its
+CI (R26 to R32). R27 and R32, on the cost of CI, are closed here. R26 and R28
+to R31 concern the threshold's placement at the code and the hold timer,
+which are not built yet, so they are not listed. The outcomes are from the CI run that the
+README names, with lt_core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 24 16 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Outcome
+   * - R27
+     - CI at its time limit. The clean-clone run took 1,818 s on 8 cores,
+       its simulations about 11,100 CPU-s (dnl 4,395, settle 2,370, comp
+       1,727, glitch 811, delay 577, search 518), and the same run held to
+       two cores 92.4 minutes, against the 120 minutes of a landing.
+     - A landing can fail on time alone
+     - Every row, corner, code and seed kept, each run made cheaper: the dnl
+       bench's 64 codes in one transient with windows on the sampled
+       threshold, the settle bench's case built into its netlist with the
+       trip point by bisection in place of a DC sweep, coarse runs and fine
+       windows at the old ramp rates in the comp and delay benches, no
+       reset in the glitch bench, shorter held slots and a stopped clock in
+       the search bench, and the trip bench's three codes in one run (note
+       "Cost of CI").
+     - ``/usr/bin/time`` of ``.ci/run`` on a clean clone, 8 cores
+     - Met. 786.5 s wall and 4,538 CPU-s, both configurations SIGNOFF
+       PASS, 5 of 5 planted faults caught. Each bench's CPU is in the
+       README, section 2.1.
+   * - R32
+     - The budget was inconsistent: 7,000 CPU-s in 15 minutes needs 97 % of
+       8 cores busy for the whole run, against about 76 % in the last run,
+       and R27 asked for 6,000 CPU-s.
+     - A run within the plan could fail its covering check
+     - One pair of figures, 7,000 CPU-s and 20 minutes on 8 cores. Each
+       changed bench's CPU measured before and after on the same machine,
+       the dnl window opened only after SENSE has dropped 30 mV under the
+       expected trip point, and the settling run kept at 2 us after each
+       change with the final threshold from an operating point.
+     - ``/usr/bin/time`` of ``.ci/run`` on a clean clone, 8 cores
+     - Met. 786.5 s (13.1 minutes) and 4,538 CPU-s, against 1,200 s and
+       7,000 CPU-s.
+
 2. Division error of the kit's models
 -------------------------------------
 

@@ -46,15 +46,15 @@ parameters and samples is given.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| DNL, largest | <= 0.5 LSB | 0.113 LSB | tt | dnl |
-| DNL, smallest | >= -0.5 LSB | -0.106 LSB | ss_cold | dnl |
-| DNL, worst of 40 seeds | within +-0.5 LSB | +0.141 / -0.187 LSB | ss_cold | dnl |
-| Least step (monotonic), worst of 40 seeds | >= 0 LSB | 0.813 LSB | ss_cold | dnl |
-| INL after endpoint fit | within +-1 LSB | -0.182 to +0.027 LSB | ff_hot / ss_cold | dnl |
+| DNL, largest | <= 0.5 LSB | 0.109 LSB | ff_hot | dnl |
+| DNL, smallest | >= -0.5 LSB | -0.085 LSB | ss_cold | dnl |
+| DNL, worst of 40 seeds | within +-0.5 LSB | +0.172 / -0.214 LSB | ss_cold | dnl |
+| Least step (monotonic), worst of 40 seeds | >= 0 LSB | 0.786 LSB | ss_cold | dnl |
+| INL after endpoint fit | within +-1 LSB | -0.175 to +0.053 LSB | ff_hot / ss_cold | dnl |
 | Comparator offset sigma, 40 seeds | <= 4 mV | 1.65 mV | ss_cold, vth 0.49 V | comp |
-| Hysteresis | 4 to 20 mV | 9.26 to 10.91 mV | ff_hot / ss_cold | comp |
-| Hysteresis with HYST_DIS high | <= 1 mV | 0.375 mV | ff_hot, vth 0.49 V | comp |
-| Delay at 10 mV overdrive, rise / fall | <= 250 ns (stretch 120 ns) | 118.6 / 114.9 ns | ff_hot, vth 0.49 V | delay, whole circuit |
+| Hysteresis | 4 to 20 mV | 9.29 to 10.88 mV | ff_hot / ss_cold | comp |
+| Hysteresis with HYST_DIS high | <= 1 mV | 0.387 mV | ff_hot, vth 0.49 V | comp |
+| Delay at 10 mV overdrive, rise / fall | <= 250 ns (stretch 120 ns) | 118.4 / 114.8 ns | ff_hot, vth 0.49 V | delay, whole circuit |
 | Search result less own rising trip code, held codes | within +-1 code | +1 code | every corner and SENSE level, 4 mV (own code -1) included | search |
 | Start while READY is low moves the code or raises done (project row) | 0 | 0 | every corner, 0.1 to 0.4 V | search |
 | Search time, start to done | <= 10 us | 8.0 us | every corner | search |
@@ -69,15 +69,15 @@ parameters and samples is given.
 | Threshold settling after a code change | <= 1 us (project row) | 0.65 us | ff_hot, 63 to 0 | settle |
 | Test-mode decision after a search step, both directions | <= 1 us (project row) | 0.73 us | ff_hot, into code 8 | settle |
 | TRIP keeps its state across twelve code changes, SENSE 1 mV inside (project row) | 0 wrong | 0 wrong | every corner; 8 seeds at tt on 62 to 61 | glitch |
-| Endpoint gain error | within +-0.3 % (project row) | +0.197 % | ff_hot | dnl |
-| Gain sigma, 40 seeds | <= 0.6 % (project row) | 0.50 % | ss_cold | dnl |
+| Endpoint gain error | within +-0.3 % (project row) | +0.190 % | tt | dnl |
+| Gain sigma, 40 seeds | <= 0.6 % (project row) | 0.49 % | ss_cold | dnl |
 | TRIP during power-up where it must stay low, 10 us and 200 us ramps, two dips, no reference | <= 0.2 V (project row) | 0.060 V | ss_cold | powerup |
 | READY over the last 6 us of a dip to 1.0 V, reference following or held | <= 0.2 V (project row) | 5.3 mV | ff_hot | powerup |
 | TRIP where it must stay low on a 2 ms ramp | <= 0.2 V | 0.043 V | ss_cold | powerup with slow=1, the command of `make powerup_slow`, one corner a run (b) |
 | Supply peak, HYST_DIS high, SENSE through the threshold | <= 70 uA (project row) | 67.9 uA | ff_hot | supply |
 | lt_start injector after start-up | <= 1 nA (project row) | 6e-11 nA | ff_hot | supply |
 | Ladder sizes under the charge-sheet law, DNL and INL | within the DNL and INL limits (project rows) | 0.000 LSB | | ladder_law |
-| Model less transistor rising trip voltage, 64 codes | <= 2 mV | 0.45 mV | tt | model |
+| Model less transistor rising trip voltage, 64 codes | <= 2 mV | 0.46 mV | ff_hot | model |
 | Model yield, 10,000 parts within 2 LSB | >= 99.7 % (stretch) | **99.14 %, missed** | ss_cold | yield |
 | Leg margin above saturation voltage | >= 0.1 V (project row) | 0.160 V | ss_cold | ladder |
 | Rail split, codes 0, 1, 32, 63 | <= 0.2 V (project row) | 0.005 V | ss_cold | ladder |
@@ -92,7 +92,9 @@ The drawn core alone is judged by `signoff run signoff/lt_core.toml`: DRC
 clean in Magic's and KLayout's decks, LVS matched, and the DNL of its output
 current over all 64 codes from operating points at the three corners. Its
 layout is shown in doc/lt_core.png, drawn from the GDS by layout/plot_core.py.
-The corner crossings, run outside CI, are in doc/crossings.rst.
+The corner crossings, run outside CI, are in doc/crossings.rst. They and the
+datasheet's curves were run with the bench decks as they stood before the
+changes of the note "Cost of CI", and have not been run again since.
 
 READY is qualified by the reference-good input REF_OK, the bias detector and
 a supply detector with hysteresis, and then held by a 13 to 14.5 us timer
@@ -104,18 +106,44 @@ and gating nothing) and the start-up crossing at ff_rc_high.
 
 ### 2.1 CI run
 
-`.ci/run` was run on a clean clone beside the shared documents, with an
-empty HOME, on 8 cores, at the commit that last changed a file before this
-section. It took 24.6 minutes (1474 s) and passed: `signoff run
-signoff/laddertrip.toml` ended SIGNOFF PASS (45 of 45 spec items, 5 of 5
-planted faults caught) and `signoff run signoff/lt_core.toml` ended SIGNOFF
-PASS. The figures of section 2 come from the run before it on the same
-circuit and benches (26.8 minutes, also SIGNOFF PASS for both), which
-differed only in comments and notes. An earlier run on that circuit failed
-the faults check after 25.6 minutes, because the planted detector fault
-voided the powerup bench instead of failing a row (note "Supply detector and
-slow supply ramps", section 11). The settle bench runs one case a run, so
-that its cases share the cores.
+`.ci/run` was run on a clean clone beside the shared documents, with CI set
+and an empty HOME, on 8 cores, at the commit that last changed a bench or a
+cell before this section, and timed by /usr/bin/time. It took 786.5 s
+(13.1 minutes) and 4,538 CPU-s (4,368 s user, 170 s system) and passed:
+`signoff run signoff/laddertrip.toml` ended SIGNOFF PASS (45 of 45 spec
+items, 5 of 5 planted faults caught) and `signoff run signoff/lt_core.toml`
+ended SIGNOFF PASS. The budget is 20 minutes and 7,000 CPU-s on 8 cores
+(design review R32). The commits after it change only documents, notes and
+one figure in the text of signoff/pending.
+
+The table below gives each bench's CPU in that run, the time from its deck to
+its last file summed over its run folders, where one ngspice process runs on
+one core. The figures before the benches were made cheaper are those of the
+fourth review's clean-clone run (design review R27), where it gives them. The
+note "Cost of CI" compares each changed bench's figures and CPU before and
+after.
+
+| Bench | Runs | CPU (s) | Before (s) |
+|---|---|---|---|
+| dnl | 43 | 1,437 | 4,395 |
+| comp | 369 | 788 | 1,727 |
+| settle | 54 | 404 | 2,370 |
+| glitch | 44 | 322 | 811 |
+| search | 12 | 254 | 518 |
+| model | 3 | 239 | |
+| powerup | 3 | 182 | |
+| delay | 9 | 157 | 577 |
+| supply | 3 | 98 | |
+| ctrl_flow | 1 | 72 | |
+| yield | 1 | 58 | |
+| loops | 3 | 55 | |
+| trip | 3 | 47 | |
+| ctrl_tb, ladder, ladder_law, ctrl_reset | 6 | 19 | |
+| planted faults (powerup 276, comp 33, ctrl_tb 18) | 15 | 327 | |
+| lt_core core bench | 3 | 105 | |
+
+The rest of the 4,538 CPU-s is the build, pytest, signoff's own netlisting
+and extraction, and the DRC, LVS and extraction of lt_core.
 
 ## 3. Datasheet
 
