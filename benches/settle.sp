@@ -273,11 +273,8 @@ foreach c 1 2 8 3 6 12
       echo "error: code $c: no trip point within the sweep"
       set ok = 0
     end
-    print trip_pt
-    if rising = 0
-      let trip_mv = 1e3*trip_pt
-      echo "code $c: threshold $vth_found mV, trip point $&trip_mv mV with HYST_DIS high"
-    end
+    let trip_mv = 1e3*trip_pt
+    echo "code $c: threshold $vth_found mV, trip point $&trip_mv mV with HYST_DIS high"
     set trip_found = "$&trip_pt"
     destroy all
 

@@ -35,6 +35,9 @@ trip bench: whole circuit in normal mode at codes 13, 32 and 51
 .csparam t_ramp  = {t_ramp}
 .csparam t_slot  = {t_slot}
 .csparam t_stop  = {t_first + 3*t_slot}
+.csparam code1   = {c1}
+.csparam code2   = {c2}
+.csparam code3   = {c3}
 
 * ------------------------------------------------------------------------------
 * Supply, reference, controller inputs
@@ -94,8 +97,12 @@ rusage totiter traniter tranpoints
 setplot const
 let n = length(tran1.time)
 let i = 0
+let codes = vector(3)
+let codes[0] = code1
+let codes[1] = code2
+let codes[2] = code3
 let k = 0
-foreach c 13 32 51
+while k < 3
   let t_begin = t_first + k*t_slot + t_wait
   let t_end = t_begin + 2*t_ramp
   while tran1.time[i] < t_begin
@@ -106,13 +113,15 @@ foreach c 13 32 51
     let i = i + 1
   end
   let last = i
+  let code = codes[k]
   setplot new
   set slice = $curplot
   let t = tran1.time[const.first,const.last]
   let sense = tran1.v(sense)[const.first,const.last]
   let trip = tran1.v(trip)[const.first,const.last]
   setscale t
-  wrdata trip_{$c}.txt sense trip
+  set name = "$&const.code"
+  wrdata trip_{$name}.txt sense trip
   setplot const
   destroy $slice
   let k = k + 1

@@ -140,8 +140,13 @@ place of 30 mV, which still holds every trip point of either edge within
 | error_max_lsb, ff_hot | 1.6396 | 1.6397 |
 | largest trip point change, three corners | | 0.039 mV |
 
-A copy that applies code 34 in the middle slot, where the post expects 32,
-gave 3.62 LSB and missed the function row.
+A copy that applied code 34 in the middle slot, while the post expected 32,
+gave 3.62 LSB and missed the function row. The codes are now given once in
+the deck, which names each sweep file after its own code, so such a copy
+fails on the missing trip_32.txt instead. With the deliberate test bug
+tests/faults/ladder_leg_node.patch applied to a clone, code 13's trip point
+lies more than 20 mV from the ideal threshold, TRIP never rises in its ramp,
+and both function rows are not measured, so they fail.
 
 ## 4. settle bench
 
