@@ -363,8 +363,9 @@ README names, with lt_core extracted.
        the search bench, and the trip bench's three codes in one run (note
        "Cost of CI").
      - ``/usr/bin/time`` of ``.ci/run`` on a clean clone, 8 cores
-     - Met. 786.5 s wall and 4,538 CPU-s, both configurations SIGNOFF
-       PASS, 5 of 5 planted faults caught. Each bench's CPU is in the
+     - Met. 963.7 s wall and 5,372 CPU-s, both configurations SIGNOFF
+       PASS, 5 of 5 planted faults caught (786.5 s and 4,538 CPU-s at the
+       bench change before, with the same figures). Each bench's CPU is in the
        README, section 2.1.
    * - R32
      - The budget was inconsistent: 7,000 CPU-s in 15 minutes needs 97 % of
@@ -377,7 +378,7 @@ README names, with lt_core extracted.
        expected trip point, and the settling run kept at 2 us after each
        change with the final threshold from an operating point.
      - ``/usr/bin/time`` of ``.ci/run`` on a clean clone, 8 cores
-     - Met. 786.5 s (13.1 minutes) and 4,538 CPU-s, against 1,200 s and
+     - Met. 963.7 s (16.1 minutes) and 5,372 CPU-s, against 1,200 s and
        7,000 CPU-s.
 
 2. Division error of the kit's models

@@ -108,13 +108,17 @@ and gating nothing) and the start-up crossing at ff_rc_high.
 
 `.ci/run` was run on a clean clone beside the shared documents, with CI set
 and an empty HOME, on 8 cores, at the commit that last changed a bench or a
-cell before this section, and timed by /usr/bin/time. It took 786.5 s
-(13.1 minutes) and 4,538 CPU-s (4,368 s user, 170 s system) and passed:
+cell before this section, and timed by /usr/bin/time. It took 963.7 s
+(16.1 minutes) and 5,372 CPU-s (5,174 s user, 198 s system) and passed:
 `signoff run signoff/laddertrip.toml` ended SIGNOFF PASS (45 of 45 spec
 items, 5 of 5 planted faults caught) and `signoff run signoff/lt_core.toml`
 ended SIGNOFF PASS. The budget is 20 minutes and 7,000 CPU-s on 8 cores
-(design review R32). The commits after it change only documents, notes and
-one figure in the text of signoff/pending.
+(design review R32). The run before it, at the last bench change before, differed only in
+the trip bench's file naming and one printed line of the settle bench. It
+gave the same figures, and the same iteration count in the dnl run at tt,
+in 786.5 s and 4,538 CPU-s, so the machine's speed moved the cost. The
+figures of section 2 are those of both runs. The commits after the last run
+change only documents and notes.
 
 The table below gives each bench's CPU in that run, the time from its deck to
 its last file summed over its run folders, where one ngspice process runs on
@@ -125,24 +129,24 @@ after.
 
 | Bench | Runs | CPU (s) | Before (s) |
 |---|---|---|---|
-| dnl | 43 | 1,437 | 4,395 |
-| comp | 369 | 788 | 1,727 |
-| settle | 54 | 404 | 2,370 |
-| glitch | 44 | 322 | 811 |
-| search | 12 | 254 | 518 |
-| model | 3 | 239 | |
-| powerup | 3 | 182 | |
-| delay | 9 | 157 | 577 |
-| supply | 3 | 98 | |
-| ctrl_flow | 1 | 72 | |
-| yield | 1 | 58 | |
-| loops | 3 | 55 | |
-| trip | 3 | 47 | |
-| ctrl_tb, ladder, ladder_law, ctrl_reset | 6 | 19 | |
-| planted faults (powerup 276, comp 33, ctrl_tb 18) | 15 | 327 | |
-| lt_core core bench | 3 | 105 | |
+| dnl | 43 | 1,697 | 4,395 |
+| comp | 369 | 785 | 1,727 |
+| settle | 54 | 509 | 2,370 |
+| glitch | 44 | 422 | 811 |
+| search | 12 | 306 | 518 |
+| model | 3 | 288 | |
+| powerup | 3 | 233 | |
+| delay | 9 | 167 | 577 |
+| supply | 3 | 120 | |
+| ctrl_flow | 1 | 85 | |
+| yield | 1 | 78 | |
+| loops | 3 | 71 | |
+| trip | 3 | 60 | |
+| ctrl_tb, ladder, ladder_law, ctrl_reset | 6 | 22 | |
+| planted faults (powerup 389, comp 44, ctrl_tb 23) | 15 | 456 | |
+| lt_core core bench | 3 | 119 | |
 
-The rest of the 4,538 CPU-s is the build, pytest, signoff's own netlisting
+The rest of the 5,372 CPU-s is the build, pytest, signoff's own netlisting
 and extraction, and the DRC, LVS and extraction of lt_core.
 
 ## 3. Datasheet

@@ -14,8 +14,7 @@ A run of the unchanged project on a clean clone, timed by /usr/bin/time
 while other work shared the machine, took 13,166 CPU-s (12,949 s user,
 217 s system) and ended SIGNOFF PASS for both configurations. Its figures
 are the "old" figures below. The "new" figures of the dnl, trip and model
-benches and of the rows are those of the CI run that the README names,
-which took 786.5 s and 4,538 CPU-s (section 9). The old and new CPU of
+benches and of the rows are those of the CI runs that section 9 names. The old and new CPU of
 single runs were taken on the same machine and load, by /usr/bin/time
 around `signoff sim ... -j 1` or around ngspice alone on the same run deck,
 and iteration counts come from ngspice's `rusage`.
@@ -282,15 +281,20 @@ copy, the own code fell from 30 to 29 at 250 mV and code_error was 2.
 ## 9. The CI run
 
 `.ci/run` on a clean clone of the commit that last changed a bench, beside
-the shared documents, with CI set and an empty HOME, took 786.5 s (13.1
-minutes) and 4,538 CPU-s on 8 cores, against 20 minutes and 7,000 CPU-s. Both
-configurations ended SIGNOFF PASS, with 45 of 45 spec items and 5 of 5
-planted faults. Every figure of the rows not named above is the same as in
-the old run to its last printed digit. The README lists each bench's CPU in
-that run. A run held to two cores was not made; at 4,538 CPU-s it would take
-at least 38 minutes.
+the shared documents, with CI set and an empty HOME, took 963.7 s (16.1
+minutes) and 5,372 CPU-s on 8 cores, against 20 minutes and 7,000 CPU-s.
+Both configurations ended SIGNOFF PASS, with 45 of 45 spec items and 5 of 5
+planted faults. The run at the bench change before it, before the trip bench's codes
+were given once and the settle bench's trip point printed by one line, gave
+the same figures, and the same 21,210 transient iterations in the dnl run at
+tt, in 786.5 s and 4,538 CPU-s. In the later run most benches took up to 31 %
+longer and comp the same, which points at the machine's speed, not the
+decks. Every figure of the rows not named above is the same as in the
+old run to its last printed digit. The README lists each bench's CPU in the
+later run. A run held to two cores was not made; at 5,372 CPU-s it would take
+at least 45 minutes.
 
-The run before it, with the first dnl waveform, took 827.6 s and 4,857
-CPU-s, of which the eight repeated seeds took about 300 s. The planted
-detector fault reruns the powerup bench at three corners, 276 s, which is
-now the largest share of the faults check.
+The run before those two, with the first dnl waveform, took 827.6 s and
+4,857 CPU-s, of which the eight repeated seeds took about 300 s. The planted
+detector fault reruns the powerup bench at three corners, 276 to 389 s,
+which is the largest share of the faults check.
