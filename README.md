@@ -113,10 +113,10 @@ cell before this section, and timed by /usr/bin/time. It took 963.7 s
 `signoff run signoff/laddertrip.toml` ended SIGNOFF PASS (45 of 45 spec
 items, 5 of 5 planted faults caught) and `signoff run signoff/lt_core.toml`
 ended SIGNOFF PASS. The budget is 20 minutes and 7,000 CPU-s on 8 cores
-(design review R32). The run before it, at the last bench change before, differed only in
-the trip bench's file naming and one printed line of the settle bench. It
-gave the same figures, and the same iteration count in the dnl run at tt,
-in 786.5 s and 4,538 CPU-s, so the machine's speed moved the cost. The
+(design review R32). The run before it, at the bench change before, differed
+only in the trip bench's file naming and one printed line of the settle
+bench. It gave the same figures, and the same iteration count in the dnl run
+at tt, in 786.5 s and 4,538 CPU-s, so the machine's speed moved the cost. The
 figures of section 2 are those of both runs. The commits after the last run
 change only documents and notes.
 

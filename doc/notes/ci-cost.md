@@ -284,9 +284,9 @@ copy, the own code fell from 30 to 29 at 250 mV and code_error was 2.
 the shared documents, with CI set and an empty HOME, took 963.7 s (16.1
 minutes) and 5,372 CPU-s on 8 cores, against 20 minutes and 7,000 CPU-s.
 Both configurations ended SIGNOFF PASS, with 45 of 45 spec items and 5 of 5
-planted faults. The run at the bench change before it, before the trip bench's codes
-were given once and the settle bench's trip point printed by one line, gave
-the same figures, and the same 21,210 transient iterations in the dnl run at
+planted faults. The run at the bench change before it, before the trip
+bench's codes were given once and the settle bench's trip point printed by
+one line, gave the same figures, and the same 21,210 transient iterations in the dnl run at
 tt, in 786.5 s and 4,538 CPU-s. In the later run most benches took up to 31 %
 longer and comp the same, which points at the machine's speed, not the
 decks. Every figure of the rows not named above is the same as in the
