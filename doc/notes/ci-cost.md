@@ -286,11 +286,11 @@ minutes) and 5,372 CPU-s on 8 cores, against 20 minutes and 7,000 CPU-s.
 Both configurations ended SIGNOFF PASS, with 45 of 45 spec items and 5 of 5
 planted faults. The run at the bench change before it, before the trip
 bench's codes were given once and the settle bench's trip point printed by
-one line, gave the same figures, and the same 21,210 transient iterations in the dnl run at
-tt, in 786.5 s and 4,538 CPU-s. In the later run most benches took up to 31 %
-longer and comp the same, which points at the machine's speed, not the
-decks. Every figure of the rows not named above is the same as in the
-old run to its last printed digit. The README lists each bench's CPU in the
+one line, gave the same figures, and the same 21,210 transient iterations
+in the dnl run at tt, in 786.5 s and 4,538 CPU-s. In the later run most
+benches took up to 31 % longer and comp the same, which points at the
+machine's speed, not the decks. Every figure of the rows not named above is
+the same as in the old run to its last printed digit. The README lists each bench's CPU in the
 later run. A run held to two cores was not made; at 5,372 CPU-s it would take
 at least 45 minutes.
 
