@@ -292,10 +292,13 @@ TRIP, 2 ms ramp, must stay low (V)   0.024       0.043       0.012
 A dip of VDD from full to 1.0 V for 10 us re-arms the hold, with the
 reference following VDD (REF_OK falls) and with it held (only the supply
 detector sees the dip): READY is below 5.3 mV over the dip's last 6 us at
-every corner, rises again once the hold has run, and TRIP stays low. After
-the return through 90 % the threshold and TRIP are settled within 1.3 to
-5.2 us on the 10 us ramp, and within 1.4 to 3.5 us in a held-reference dip
-30 us after the 2 ms ramp.
+every corner, and TRIP stays low. After the return through 90 % the
+threshold is settled within 1.3 to 5.2 us on the 10 us ramp, and within 1.4
+to 3.5 us in a held-reference dip 30 us after the 2 ms ramp. TRIP follows
+SENSE only once READY has risen again, 13 to 14.5 us after the last of the
+three conditions has cleared. Until then TRIP is held low, also with SENSE
+above the threshold. The powerup bench's dips have SENSE 20 mV below the
+threshold, so they time the threshold's settling and not TRIP rising.
 
 9. Known risks
 --------------
@@ -307,8 +310,8 @@ The keep-alive leg of the mirror is cancelled to about 0.8 LSB, which stays
 in every threshold as an offset and takes about 0.2 LSB of the whole-circuit
 trip error's margin at ff_hot.
 
-At the fast corner with high resistors and low capacitors (ff_rc_high),
-start-up takes 20.5 us against 20 us (doc/crossings.rst).
+At ff_rc_high, the fast corner at 1.98 V and 85 C with resistors and
+capacitors both high, start-up takes 20.5 us against 20 us (doc/crossings.rst).
 
 The replica stays in lt_bias outside the drawn core, and the single-unit
 legs are not drawn common-centroid, so a gradient across the core is not
@@ -319,10 +322,11 @@ covered by any run.
 
 The core is drawn by layout/lt_core.py with Magic's device generators and is
 shown below, rendered from the GDS by layout/plot_core.py (``make
-core_png``). It measures 46,914 um2, is DRC clean in Magic's and KLayout's
-decks and matches its schematic in Netgen (``signoff run
-signoff/lt_core.toml``). Its output current has a DNL of -0.071 to +0.118
-LSB over the three corners, from operating points of the extracted cell.
+core_png``). Its bounding box is 214.5 um by 276.3 um, 59,258 um2 as
+``signoff run signoff/lt_core.toml`` reports it. In that run it is DRC clean
+in Magic's and KLayout's decks, matches its schematic in Netgen, and its
+output current has a DNL of -0.075 to +0.115 LSB over the three corners,
+from operating points of the extracted cell.
 
 .. image:: lt_core.png
    :width: 100%
