@@ -296,9 +296,9 @@ every corner, and TRIP stays low. After the return through 90 % the
 threshold is settled within 1.3 to 5.2 us on the 10 us ramp, and within 1.4
 to 3.5 us in a held-reference dip 30 us after the 2 ms ramp. TRIP follows
 SENSE only once READY has risen again, 13 to 14.5 us after the last of the
-three conditions has cleared. Until then TRIP is held low, also with SENSE
-above the threshold. The powerup bench's dips have SENSE 20 mV below the
-threshold, so they time the threshold's settling and not TRIP rising.
+three conditions has cleared. The powerup bench's dips have SENSE 20 mV
+below the threshold, so they time the threshold's settling and not TRIP
+rising.
 
 9. Known risks
 --------------

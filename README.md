@@ -120,12 +120,24 @@ at tt, in 786.5 s and 4,538 CPU-s, so the machine's speed moved the cost. The
 figures of section 2 are those of both runs. The commits after the last run
 change only documents and notes.
 
-The table below gives each bench's CPU in that run, the time from its deck to
-its last file summed over its run folders, where one ngspice process runs on
-one core. The figures before the benches were made cheaper are those of the
-fourth review's clean-clone run (design review R27), where it gives them. The
-note "Cost of CI" compares each changed bench's figures and CPU before and
-after.
+A later clean-clone run in the same way, at the datasheet correction of
+section 8's dips, section 9's ff_rc_high and section 10's layout (documents
+and the layout picture only), also passed with both SIGNOFF PASS lines, but
+took 1,671.9 s (27.9 minutes) and 10,194 CPU-s (9,933 s user, 261 s
+system), over the budget. No bench or cell changed between the two runs.
+The machine was slower: the trip bench alone at tt took 38.9 CPU-s on the
+idle machine against 24.3 in note "Cost of CI". By the table's measure,
+each bench row from dnl to ctrl_reset took 1.1 to 2.4 times its CPU in the
+earlier run (model 479 s against 288 s, dnl 4,103 s against 1,697 s). The
+planted faults and the lt_core bench were not measured again. The cost on
+this machine is not mended.
+
+The table below gives each bench's CPU in the earlier run, the time from
+its deck to its last file summed over its run folders, where one ngspice
+process runs on one core. The figures before the benches were made cheaper
+are those of the fourth review's clean-clone run (design review R27), where
+it gives them. The note "Cost of CI" compares each changed bench's figures
+and CPU before and after.
 
 | Bench | Runs | CPU (s) | Before (s) |
 |---|---|---|---|
